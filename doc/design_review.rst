@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was given, with the specification and its limits, to reviewers who had no part in it.
+They worked concrete cases by hand from the kit's model files and simulated nothing. A second
+reading of the plan against the specification added four cases on the range logic and the
+benches. Every fix below is in the architecture and the design. No limit was eased.
+
+Faults found in the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At fast (ff, 85 C, res bcs) the full ladder is 0.95 MΩ. A 2 pF sensor (node about
+       4.35 pF) with the trip at VDD/2 sticks at code 63 with 57 % fill, and a lock judge with
+       an end-stop exception calls that locked.
+     - High
+     - Comparator trip near 0.65·VDD (at least 0.62 at fast, at most 0.72 at slow). The lock
+       judge has no end-stop exception and prints the final fill.
+     - Rows function_typ, settle and settle_3 at csense = 2p; pytest case for an end stop at
+       57 % fill.
+   * - 2
+     - The offset bench read pwm_diff, which vanishes inside the XOR's dead zone. About 7 % of
+       mismatch samples would give no pulse, and a 10 ns count can't sign the rest.
+     - High
+     - offset_pct is read from the pwm_a and pwm_b falling edges, signed by construction.
+     - Row offset; pytest cases for equal edges (offset 0), both signs and a missing signal.
+   * - 3
+     - The sensitivity budgets summed to −3.5 % against ±3 %: a 40 ns fixed comparator delay
+       and up to 2 ns of XOR width distortion on a 79 ns ΔT.
+     - High
+     - Fixed delay ≤ 15 ns at slow, differential XOR width distortion ≤ 0.3 ns at slow for
+       both input orders into its real load. The bench prints diff_skew_ns.
+     - Row sensitivity at every corner; XOR block bench.
+   * - 4
+     - C_node from an AC admittance at the trip bias includes the first stage's Miller
+       capacitance, which the ramp sees only after the crossing (0.5 to 0.9 % of a 3 % row).
+     - Medium
+     - C_own is taken from the same transient, from the crossing times of both sense ramps.
+     - Row sensitivity (prints c_own_ff); pytest case with a known C_own.
+   * - 5
+     - The synchroniser delays the first counted cycle, so a clipped pulse counts 497 to 498
+       and clip detection never fires. Codes 1 to 3 never move while clipped.
+     - Medium
+     - The count window is delayed by the synchroniser depth, a pulse still high at its end is
+       a clip and halves the code. The lock judge rejects a final pulse within 50 ns of the
+       on-time's end.
+     - Rows settle (50 pF); pytest case for a clipped final pulse. The logic bench case for a
+       clip is not built yet.
+   * - 6
+     - 60 s of CPU per whole-circuit run is doubtful with about 180 PSP instances, and an
+       analog clock would force 300,000 time points.
+     - Medium
+     - clk is an event-domain source feeding only the logic. Offset and sensitivity runs stop
+       two conversions after lock.
+     - CPU seconds of one slow lock run and the CI time, both in the README.
+   * - 7
+     - The matching budgets were missed as sized (ladder at w = 1 µm, comparator pair 4 µm²).
+     - Medium
+     - rhigh w = 1.5 µm, comparator input devices W·L ≥ 6 µm².
+     - Row offset.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - At slow a 50 pF sensor locks at code 1 with half the on-time used: its target of 1.58
+       lies inside the 0.625 dead band, and a judge that accepts any code within one LSB of
+       its target passes fills down to 40 %.
+     - High
+     - Every updated code is clamped to 2..63 (a clip still halves it, never below 1). The lock
+       judge also requires a final fill of at least 60 %.
+     - Rows settle at csense = 50p; pytest case for the fill floor.
+   * - 9
+     - At code 8 the linearity sweep never reaches the 10 % end of the span at slow, so the
+       steepest, most curved part of the transfer is left out and a 1.3 % deviation can print
+       as 0.9 %.
+     - Medium
+     - The bench runs code 4 and places its points from two placement runs, so that both
+       ends are reached at every corner. The extractor fails unless the kept points reach
+       within 2 % of T_on of both the 10 % and the 90 % end.
+     - Row linearity; pytest cases for too few points and for a missed end.
+   * - 10
+     - A host that stops clk with en low leaves the logic with its old state. On wake-up the
+       pulse ends before clk runs, the stale count is taken as valid and the next code clips.
+     - High
+     - en low resets the controller asynchronously (codes, counters, exc), and the reset is
+       released through the clk synchroniser.
+     - Logic bench case with clk stopped (not built yet, on the pending list).
+   * - 11
+     - The ports did not say whether the code seen at valid produced the count, so a host
+       could pair a count with the next code and read a capacitance 11 % low.
+     - Medium
+     - count, sign and locked update with valid, and code_a and code_b hold the conversion's
+       code until the cycle after valid.
+     - Logic bench case for the pairing (not built yet, on the pending list).

@@ -1,0 +1,1 @@
+"""Slitau capacitance-to-pulse-width front end: bench tools."""

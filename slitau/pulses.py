@@ -1,0 +1,628 @@
+"""Pulse extractor for Slitau bench waveforms (ngspice wrdata files)."""
+
+import argparse
+import re
+import dataclasses
+import glob
+import os
+import sys
+
+import numpy as np
+
+EDGE_LEAD = 20e-9
+CLIP_MARGIN = 1e-9
+LOCK_MARGIN = 50e-9
+LOCK_FILL_MIN = 0.60
+FILL_TARGET = 0.80
+CODE_BITS = 6
+KEEP_LOW = 0.10
+KEEP_HIGH = 0.90
+REACH = 0.02
+MIN_POINTS = 6
+
+
+class PulseError(ValueError):
+    pass
+
+
+# Waveform file
+
+def normalize_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+class Waveform:
+    def __init__(self, path, time, columns):
+        self.path = path
+        self.time = time
+        self.columns = columns
+        self._crossings = {}
+
+    def signal(self, name):
+        key = normalize_name(name)
+        if key not in self.columns:
+            have = " ".join(self.columns) or "none"
+            raise PulseError(f"{self.path}: signal '{key}' missing (file has: {have})")
+        return self.columns[key]
+
+    def value_at(self, name, when):
+        return np.interp(when, self.time, self.signal(name))
+
+    def crossings(self, name, level, rising):
+        key = (normalize_name(name), level, rising)
+        if key not in self._crossings:
+            self._crossings[key] = crossings(self.time, self.signal(name), level, rising)
+        return self._crossings[key]
+
+
+def read_waveform(path):
+    path = str(path)
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise PulseError(f"{path}: empty file, no header and no data")
+
+    header_line, header = numbered[0]
+    names = [normalize_name(name) for name in header]
+    if names[0] != "time":
+        raise PulseError(f"{path}: header must start with 'time', found '{header[0]}'")
+    if names.count("time") > 1:
+        raise PulseError(f"{path}: 'time' appears more than once in the header (written without wr_singlescale?)")
+    for name in names:
+        if names.count(name) > 1:
+            raise PulseError(f"{path}: signal '{name}' appears more than once in the header")
+
+    rows = numbered[1:]
+    if not rows:
+        raise PulseError(f"{path}: header but no data rows")
+    for number, fields in rows:
+        if len(fields) != len(names):
+            raise PulseError(
+                f"{path}: line {number} has {len(fields)} fields, header has {len(names)} (ragged row)")
+
+    try:
+        data = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        data = None
+    if data is None or not np.all(np.isfinite(data)):
+        for number, fields in rows:
+            for name, field in zip(names, fields):
+                try:
+                    value = float(field)
+                except ValueError:
+                    value = None
+                if value is None or not np.isfinite(value):
+                    raise PulseError(
+                        f"{path}: line {number}, signal '{name}': field '{field}' is not a finite number")
+
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        bad = int(np.nonzero(steps <= 0)[0][0]) + 1
+        raise PulseError(
+            f"{path}: line {rows[bad][0]}, signal 'time': time does not increase "
+            f"({time[bad - 1]:.6g} then {time[bad]:.6g})")
+
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    return Waveform(path, time, columns)
+
+
+def crossings(time, values, level, rising):
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# Conversions and pulses
+
+@dataclasses.dataclass
+class Conversion:
+    number: int
+    rise: float
+    fall: float
+
+    @property
+    def t_on(self):
+        return self.fall - self.rise
+
+    @property
+    def middle(self):
+        return 0.5 * (self.rise + self.fall)
+
+
+@dataclasses.dataclass
+class Pulse:
+    rise: float
+    fall: float
+    width: float
+    clipped: bool
+
+
+def find_conversions(wave, vdd):
+    level = vdd / 2
+    rises = wave.crossings("ex", level, True)
+    falls = wave.crossings("ex", level, False)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        found.append(Conversion(len(found) + 1, float(rise), float(later[0])))
+    return found
+
+
+def need_conversions(wave, found, count, what):
+    if len(found) < count:
+        raise PulseError(
+            f"{wave.path}: signal 'ex' has {len(found)} complete on-phases, {what} needs {count}")
+
+
+def measure_pulse(wave, name, conversion, vdd):
+    level = vdd / 2
+    start = conversion.rise - EDGE_LEAD
+
+    # A signal already high before the ex edge is an inverted or stuck pulse, never a short one.
+    if wave.value_at(name, start) >= level:
+        raise PulseError(
+            f"{wave.path}: signal '{normalize_name(name)}' is high {EDGE_LEAD * 1e9:.0f} ns before the ex rise "
+            f"of conversion {conversion.number} (inverted polarity or swapped edges)")
+
+    rises = wave.crossings(name, level, True)
+    rises = rises[(rises > start) & (rises < conversion.fall)]
+    if rises.size == 0:
+        return None
+    rise = float(rises[0])
+
+    falls = wave.crossings(name, level, False)
+    falls = falls[falls > rise]
+    if falls.size == 0 or falls[0] >= conversion.fall - CLIP_MARGIN:
+        return Pulse(rise, conversion.fall, conversion.fall - rise, True)
+    fall = float(falls[0])
+    return Pulse(rise, fall, fall - rise, False)
+
+
+def require_pulse(wave, name, conversion, vdd):
+    pulse = measure_pulse(wave, name, conversion, vdd)
+    if pulse is None:
+        raise PulseError(
+            f"{wave.path}: signal '{normalize_name(name)}' has no pulse in conversion {conversion.number}")
+    return pulse
+
+
+def sample_code(wave, prefix, when, vdd):
+    code = 0
+    for bit in range(CODE_BITS):
+        if wave.value_at(f"{prefix}{bit}", when) >= vdd / 2:
+            code |= 1 << bit
+    return code
+
+
+def final_code(wave, prefix, vdd):
+    return sample_code(wave, prefix, wave.time[-1], vdd)
+
+
+@dataclasses.dataclass
+class Result:
+    figures: dict
+    lines: list = dataclasses.field(default_factory=list)
+    details: dict = dataclasses.field(default_factory=dict)
+
+
+# Lock
+
+def judge_lock(codes, code_after_last, pulse, conversion):
+    """Return (settle, reasons) for one judged code sequence; reasons empty when locked."""
+    after = codes[1:] + [code_after_last]
+    settle = 0
+    for number, (code, next_code) in enumerate(zip(codes, after), 1):
+        if next_code != code:
+            settle = number
+
+    reasons = []
+    code = codes[-1]
+    fill = pulse.width / conversion.t_on
+    ideal = code * FILL_TARGET * conversion.t_on / pulse.width
+    if abs(code - ideal) > 1:
+        reasons.append(f"code {code} is more than one LSB from {ideal:.2f}")
+    if pulse.clipped:
+        reasons.append("last pulse clipped")
+    elif pulse.fall > conversion.fall - LOCK_MARGIN:
+        reasons.append(f"last pulse ends {(conversion.fall - pulse.fall) * 1e9:.1f} ns before the on-time does")
+    if fill < LOCK_FILL_MIN:
+        reasons.append(f"fill {fill * 100:.1f} % below {LOCK_FILL_MIN * 100:.0f} %")
+    if code_after_last != code:
+        reasons.append(f"code moves to {code_after_last} after the last conversion")
+    return settle, reasons
+
+
+def lock(path, vdd, diff, conversions=10):
+    wave = read_waveform(path)
+    found = find_conversions(wave, vdd)
+    if len(found) != conversions:
+        raise PulseError(
+            f"{path}: signal 'ex' has {len(found)} complete on-phases, expected exactly {conversions}")
+
+    rows = []
+    for conversion in found:
+        rows.append({
+            "conversion": conversion,
+            "code_a": sample_code(wave, "ca", conversion.middle, vdd),
+            "code_b": sample_code(wave, "cb", conversion.middle, vdd),
+            "pulse_a": require_pulse(wave, "pwm_a", conversion, vdd),
+            "pulse_b": require_pulse(wave, "pwm_b", conversion, vdd),
+        })
+    after_a = final_code(wave, "ca", vdd)
+    after_b = final_code(wave, "cb", vdd)
+    codes_a = [row["code_a"] for row in rows]
+    codes_b = [row["code_b"] for row in rows]
+    last = rows[-1]
+    last_conversion = last["conversion"]
+
+    reasons = []
+    if diff:
+        for row in rows:
+            if row["code_a"] != row["code_b"]:
+                raise PulseError(
+                    f"{path}: signals 'ca*' and 'cb*' differ in differential mode at conversion "
+                    f"{row['conversion'].number} ({row['code_a']} and {row['code_b']})")
+        if after_a != after_b:
+            raise PulseError(f"{path}: signals 'ca*' and 'cb*' differ at the last time point ({after_a} and {after_b})")
+        larger = max(last["pulse_a"], last["pulse_b"], key=lambda pulse: pulse.width)
+        settle, found_reasons = judge_lock(codes_a, after_a, larger, last_conversion)
+        reasons += [f"shared code: {reason}" for reason in found_reasons]
+        final_fill = larger.width / last_conversion.t_on
+    else:
+        settle_a, reasons_a = judge_lock(codes_a, after_a, last["pulse_a"], last_conversion)
+        settle_b, reasons_b = judge_lock(codes_b, after_b, last["pulse_b"], last_conversion)
+        reasons += [f"branch a: {reason}" for reason in reasons_a]
+        reasons += [f"branch b: {reason}" for reason in reasons_b]
+        settle = max(settle_a, settle_b)
+        fills = [last["pulse_a"].width / last_conversion.t_on, last["pulse_b"].width / last_conversion.t_on]
+        final_fill = max(fills, key=lambda fill: abs(fill - FILL_TARGET))
+    if reasons:
+        settle = 99
+
+    lines = []
+    for row in rows:
+        t_on = row["conversion"].t_on
+        pulse_a, pulse_b = row["pulse_a"], row["pulse_b"]
+        lines.append(
+            f"conversion {row['conversion'].number}: code_a {row['code_a']} code_b {row['code_b']} "
+            f"tpw_a {pulse_a.width * 1e6:.3f} us fill_a {pulse_a.width / t_on * 100:.1f} % "
+            f"tpw_b {pulse_b.width * 1e6:.3f} us fill_b {pulse_b.width / t_on * 100:.1f} % "
+            f"ton {t_on * 1e6:.3f} us clip_a {int(pulse_a.clipped)} clip_b {int(pulse_b.clipped)}")
+    lines += [f"not locked, {reason}" for reason in reasons]
+
+    figures = {
+        "settle_conversions": settle,
+        "final_fill_pct": final_fill * 100,
+        "final_code_a": codes_a[-1],
+        "final_code_b": codes_b[-1],
+    }
+    return Result(figures, lines, {"rows": rows, "reasons": reasons})
+
+
+# Measured conversions after lock
+
+def measured_rows(wave, vdd, measured, what):
+    if measured < 1:
+        raise PulseError(f"{wave.path}: {what} needs at least one measured conversion")
+    found = find_conversions(wave, vdd)
+    need_conversions(wave, found, measured, what)
+    rows = []
+    for conversion in found[-measured:]:
+        row = {
+            "conversion": conversion,
+            "code_a": sample_code(wave, "ca", conversion.middle, vdd),
+            "code_b": sample_code(wave, "cb", conversion.middle, vdd),
+        }
+        for branch in ("a", "b"):
+            pulse = require_pulse(wave, f"pwm_{branch}", conversion, vdd)
+            if pulse.clipped:
+                raise PulseError(
+                    f"{wave.path}: signal 'pwm_{branch}' is clipped in measured conversion {conversion.number}")
+            row[f"pulse_{branch}"] = pulse
+        rows.append(row)
+
+    codes = {row["code_a"] for row in rows} | {row["code_b"] for row in rows}
+    if len(codes) != 1:
+        listed = ", ".join(f"{row['code_a']}/{row['code_b']}" for row in rows)
+        raise PulseError(
+            f"{wave.path}: signals 'ca*'/'cb*' not locked over the last {measured} conversions (codes {listed})")
+    return rows
+
+
+def offset(path, vdd, measured=2):
+    wave = read_waveform(path)
+    rows = measured_rows(wave, vdd, measured, "offset")
+    widths_a = np.array([row["pulse_a"].width for row in rows])
+    widths_b = np.array([row["pulse_b"].width for row in rows])
+    mean_a, mean_b = widths_a.mean(), widths_b.mean()
+    offset_pct = 100 * (mean_a - mean_b) / np.mean((widths_a + widths_b) / 2)
+
+    lines = [
+        f"conversion {row['conversion'].number}: code {row['code_a']} "
+        f"tpw_a {row['pulse_a'].width * 1e6:.4f} us tpw_b {row['pulse_b'].width * 1e6:.4f} us"
+        for row in rows
+    ]
+    return Result({"offset_pct": float(offset_pct)}, lines, {"rows": rows})
+
+
+def rising_through(wave, name, level, conversion):
+    values = wave.signal(name)
+    if wave.value_at(name, conversion.rise) >= level:
+        raise PulseError(
+            f"{wave.path}: signal '{name}' already above {level:.4f} V at the ex rise of conversion "
+            f"{conversion.number}")
+    found = crossings(wave.time, values, level, True)
+    found = found[(found > conversion.rise) & (found < conversion.fall)]
+    if found.size == 0:
+        raise PulseError(
+            f"{wave.path}: signal '{name}' never reaches {level:.4f} V in conversion {conversion.number}")
+    return float(found[0])
+
+
+def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, measured=2):
+    if dc == 0:
+        raise PulseError(f"{path}: sensitivity needs a nonzero --dc")
+    wave = read_waveform(path)
+    rows = measured_rows(wave, vdd, measured, "sensitivity")
+    c_a = cnom + dc / 2
+    c_b = cnom - dc / 2
+
+    deltas, means, skews, owns = [], [], [], []
+    lines = []
+    for row in rows:
+        conversion = row["conversion"]
+        pulse_a, pulse_b = row["pulse_a"], row["pulse_b"]
+
+        # Differential pulse, signed by the edge order of pwm_a and pwm_b
+        pulse_diff = measure_pulse(wave, "pwm_diff", conversion, vdd)
+        if pulse_diff is not None and pulse_diff.clipped:
+            raise PulseError(
+                f"{path}: signal 'pwm_diff' is still high at the end of conversion {conversion.number}")
+        width = 0.0 if pulse_diff is None else pulse_diff.width
+        sign = 1.0 if pulse_a.fall > pulse_b.fall else -1.0
+        deltas.append(sign * width)
+        means.append((pulse_a.width + pulse_b.width) / 2)
+        skews.append(width - abs(pulse_a.fall - pulse_b.fall))
+
+        # Own node capacitance from the sense ramps
+        reference = float(wave.value_at("sense_b", pulse_b.fall))
+        time_a = rising_through(wave, "sense_a", reference, conversion) - conversion.rise
+        time_b = rising_through(wave, "sense_b", reference, conversion) - conversion.rise
+        slope = (time_a - time_b) / (c_a - c_b)
+        if slope <= 0:
+            raise PulseError(
+                f"{path}: signals 'sense_a' and 'sense_b' cross {reference:.4f} V in the wrong order for "
+                f"dc {dc:.4g} F in conversion {conversion.number}")
+        own = time_b / slope - c_b - cpar
+        owns.append(own)
+
+        lines.append(
+            f"conversion {conversion.number}: code {row['code_a']} tpw_a {pulse_a.width * 1e6:.4f} us "
+            f"tpw_b {pulse_b.width * 1e6:.4f} us dt {sign * width * 1e9:.3f} ns "
+            f"vref {reference:.4f} V c_own {own * 1e15:.1f} fF")
+
+    delta, mean, own = np.mean(deltas), np.mean(means), np.mean(owns)
+    node = cnom + cpar + own
+    gain_error = 100 * ((delta / mean) / (dc / node) - 1)
+    figures = {
+        "gain_error_pct": float(gain_error),
+        "diff_skew_ns": float(np.mean(skews) * 1e9),
+        "c_own_ff": float(own * 1e15),
+    }
+    return Result(figures, lines, {"rows": rows})
+
+
+# Supply power
+
+def power(path, vdd, supply="i(vdda)", first=6, last=8):
+    if first < 1 or last < first:
+        raise PulseError(f"{path}: power window {first} to {last} is not a range of conversions")
+    wave = read_waveform(path)
+    current = wave.signal(supply)
+    rises = wave.crossings("ex", vdd / 2, True)
+    if rises.size < last + 1:
+        raise PulseError(
+            f"{path}: signal 'ex' has {rises.size} rises, power over conversions {first} to {last} needs {last + 1}")
+    start, stop = float(rises[first - 1]), float(rises[last])
+
+    inside = (wave.time > start) & (wave.time < stop)
+    times = np.concatenate(([start], wave.time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, wave.time, current)], current[inside],
+                             [np.interp(stop, wave.time, current)]))
+    average = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start)
+    analog_uw = -vdd * average * 1e6
+    lines = [f"window {start * 1e6:.3f} us to {stop * 1e6:.3f} us, mean current {average * 1e6:.4f} uA"]
+    return Result({"analog_uw": float(analog_uw)}, lines)
+
+
+# Linearity at a fixed code
+
+def linearity_files(paths):
+    files = []
+    for path in paths:
+        path = str(path)
+        if os.path.isdir(path):
+            found = sorted(glob.glob(os.path.join(path, "linearity_*.txt")))
+            if not found:
+                raise PulseError(f"{path}: no linearity_*.txt files in this folder")
+            files += found
+        else:
+            files.append(path)
+    if not files:
+        raise PulseError("linearity needs at least one file")
+    return files
+
+
+def fit_branch(points, branch):
+    kept = [point for point in points if point[f"kept_{branch}"]]
+    if len(kept) < MIN_POINTS:
+        raise PulseError(
+            f"signal 'pwm_{branch}': {len(kept)} points between {KEEP_LOW * 100:.0f} % and "
+            f"{KEEP_HIGH * 100:.0f} % of T_on, at least {MIN_POINTS} needed")
+    fills = [point[f"fill_{branch}"] for point in kept]
+    if min(fills) > KEEP_LOW + REACH:
+        raise PulseError(
+            f"signal 'pwm_{branch}': smallest kept T_pw is {min(fills) * 100:.1f} % of T_on, "
+            f"the sweep must reach {(KEEP_LOW + REACH) * 100:.0f} %")
+    if max(fills) < KEEP_HIGH - REACH:
+        raise PulseError(
+            f"signal 'pwm_{branch}': largest kept T_pw is {max(fills) * 100:.1f} % of T_on, "
+            f"the sweep must reach {(KEEP_HIGH - REACH) * 100:.0f} %")
+
+    capacitance = np.array([point["csense"] for point in kept])
+    widths = np.array([point[f"tpw_{branch}"] for point in kept])
+    if np.ptp(capacitance) == 0:
+        raise PulseError(f"signal 'csense_pf': every kept point of pwm_{branch} has the same value")
+    slope, intercept = np.polyfit(capacitance, widths, 1)
+    t_on = np.mean([point["t_on"] for point in kept])
+    deviation = np.max(np.abs(widths - (slope * capacitance + intercept))) / t_on * 100
+    return float(deviation), float(slope), float(intercept), len(kept)
+
+
+def linearity(paths, vdd):
+    points = []
+    for path in linearity_files(paths):
+        wave = read_waveform(path)
+        csense = wave.signal("csense_pf")
+        if np.ptp(csense) > 1e-9 * max(abs(csense[0]), 1.0):
+            raise PulseError(f"{path}: signal 'csense_pf' is not constant")
+        found = find_conversions(wave, vdd)
+        need_conversions(wave, found, 1, "linearity")
+        conversion = found[0]
+
+        point = {"path": path, "csense": float(csense[0]), "t_on": conversion.t_on}
+        for branch in ("a", "b"):
+            pulse = measure_pulse(wave, f"pwm_{branch}", conversion, vdd)
+
+            # A sensor too small for the XOR dead zone gives no pulse, so we take width 0 and drop it.
+            width = 0.0 if pulse is None else pulse.width
+            clipped = pulse is not None and pulse.clipped
+            fill = width / conversion.t_on
+            point[f"tpw_{branch}"] = width
+            point[f"fill_{branch}"] = fill
+            point[f"clip_{branch}"] = clipped
+            point[f"kept_{branch}"] = (not clipped) and KEEP_LOW <= fill <= KEEP_HIGH
+        points.append(point)
+    points.sort(key=lambda point: point["csense"])
+
+    deviations = {}
+    lines = []
+    for point in points:
+        lines.append(
+            f"point {os.path.basename(point['path'])}: csense {point['csense']:.3f} pF "
+            f"tpw_a {point['tpw_a'] * 1e6:.4f} us fill_a {point['fill_a'] * 100:.1f} % kept_a {int(point['kept_a'])} "
+            f"tpw_b {point['tpw_b'] * 1e6:.4f} us fill_b {point['fill_b'] * 100:.1f} % kept_b {int(point['kept_b'])}")
+    for branch in ("a", "b"):
+        deviation, slope, intercept, count = fit_branch(points, branch)
+        deviations[branch] = deviation
+        lines.append(
+            f"branch {branch}: {count} points, slope {slope * 1e6:.4f} us/pF, "
+            f"intercept {intercept * 1e9:.2f} ns, deviation {deviation:.4f} % of T_on")
+
+    figures = {"deviation_pct": max(deviations.values())}
+    return Result(figures, lines, {"points": points, "deviations": deviations})
+
+
+# Command line
+
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+                "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text):
+    """A number as the sign-off tool passes it on, with an optional SPICE scale (-500f, 10p)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?\s*",
+                         text.lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
+def format_number(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m slitau.pulses")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+
+    command = kinds.add_parser("lock")
+    command.add_argument("file")
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--diff", type=int, choices=(0, 1), required=True)
+    command.add_argument("--conversions", type=int, default=10)
+
+    command = kinds.add_parser("offset")
+    command.add_argument("file")
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--measured", type=int, default=2)
+
+    command = kinds.add_parser("sensitivity")
+    command.add_argument("file")
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--dc", type=spice_value, required=True)
+    command.add_argument("--cnom", type=spice_value, default=10e-12)
+    command.add_argument("--cpar", type=spice_value, default=2e-12)
+    command.add_argument("--measured", type=int, default=2)
+
+    command = kinds.add_parser("power")
+    command.add_argument("file")
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--supply", default="i(vdda)")
+    command.add_argument("--first", type=int, default=6)
+    command.add_argument("--last", type=int, default=8)
+
+    command = kinds.add_parser("linearity")
+    command.add_argument("files", nargs="+")
+    command.add_argument("--vdd", type=float, required=True)
+
+    return parser.parse_args(argv)
+
+
+def run(arguments):
+    if arguments.vdd <= 0:
+        raise PulseError(f"--vdd must be positive, got {arguments.vdd}")
+    if arguments.kind == "lock":
+        return lock(arguments.file, arguments.vdd, arguments.diff, arguments.conversions)
+    if arguments.kind == "offset":
+        return offset(arguments.file, arguments.vdd, arguments.measured)
+    if arguments.kind == "sensitivity":
+        return sensitivity(arguments.file, arguments.vdd, arguments.dc, arguments.cnom, arguments.cpar,
+                           arguments.measured)
+    if arguments.kind == "power":
+        return power(arguments.file, arguments.vdd, arguments.supply, arguments.first, arguments.last)
+    return linearity(arguments.files, arguments.vdd)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        result = run(arguments)
+    except (PulseError, OSError) as error:
+        print(f"slitau.pulses {arguments.kind}: error: {error}", file=sys.stderr)
+        return 1
+
+    for line in result.lines:
+        print(line)
+    for name, value in result.figures.items():
+        print(f"{name} = {format_number(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
