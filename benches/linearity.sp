@@ -47,41 +47,43 @@ Xld pwm_diff_l pwm_diff vddl 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-let ton = 5e-6
 
 * placement runs
 alterparam cpf = 5
 reset
 tran 5n 7.2u
-meas tran rise5 when v(pwm_a)={vdd/2} rise=1
-meas tran fall5 when v(pwm_a)={vdd/2} fall=1
+let half = v(vdda)[0]/2
+meas tran rise5 when v(pwm_a)=half rise=1
+meas tran fall5 when v(pwm_a)=half fall=1
 let tpw5 = fall5 - rise5
+set tpw5 = "$&tpw5"
 let csense_pf = v(ex)*0 + 5
-wrdata linearity_p5.txt ex pwm_a pwm_b csense_pf
+wrdata linearity_p5 ex pwm_a pwm_b csense_pf
 alterparam cpf = 20
 reset
 tran 5n 7.2u
-meas tran rise20 when v(pwm_a)={vdd/2} rise=1
-meas tran fall20 when v(pwm_a)={vdd/2} fall=1
-let tpw20 = fall20 - rise20
+let half = v(vdda)[0]/2
+meas tran rise20 when v(pwm_a)=half rise=1
+meas tran fall20 when v(pwm_a)=half fall=1
+let slope = (fall20 - rise20 - $tpw5)/15
+set slope = "$&slope"
 let csense_pf = v(ex)*0 + 20
-wrdata linearity_p20.txt ex pwm_a pwm_b csense_pf
+wrdata linearity_p20 ex pwm_a pwm_b csense_pf
 
 * sweep at set shares of T_on
-let slope = (tpw20 - tpw5)/15
-let shares = vector(13)
-compose shares values 0.095 0.105 0.115 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.885 0.895 0.905
-let k = 0
-while k < length(shares)
-  let cnext = 5 + (shares[k]*ton - tpw5)/slope
-  if cnext > 0.2
-    alterparam cpf = $&cnext
+set index = 0
+foreach share 0.095 0.105 0.115 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.885 0.895 0.905
+  let cnext = 5 + ($share*5e-6 - $tpw5)/$slope
+  set cnext = "$&cnext"
+  let index = $index + 1
+  set index = "$&index"
+  if $cnext > 0.2
+    alterparam cpf = $cnext
     reset
     tran 5n 7.2u
-    let csense_pf = v(ex)*0 + $&cnext
-    wrdata linearity_s$&k.txt ex pwm_a pwm_b csense_pf
+    let csense_pf = v(ex)*0 + $cnext
+    wrdata linearity_s$index ex pwm_a pwm_b csense_pf
   end
-  let k = k + 1
 end
 .endc
 .end

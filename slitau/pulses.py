@@ -455,9 +455,9 @@ def linearity_files(paths):
     for path in paths:
         path = str(path)
         if os.path.isdir(path):
-            found = sorted(glob.glob(os.path.join(path, "linearity_*.txt")))
+            found = sorted(glob.glob(os.path.join(path, "linearity_*")))
             if not found:
-                raise PulseError(f"{path}: no linearity_*.txt files in this folder")
+                raise PulseError(f"{path}: no linearity_* files in this folder")
             files += found
         else:
             files.append(path)
@@ -551,6 +551,17 @@ def spice_value(text):
     return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
 
 
+def mode_value(text):
+    """0 or 1, also as the sign-off tool's 0.0 and 1.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"mode must be 0 or 1, not {text!r}") from None
+    if value not in (0.0, 1.0):
+        raise argparse.ArgumentTypeError(f"mode must be 0 or 1, not {text!r}")
+    return int(value)
+
+
 def format_number(value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))
@@ -564,7 +575,7 @@ def parse_arguments(argv):
     command = kinds.add_parser("lock")
     command.add_argument("file")
     command.add_argument("--vdd", type=float, required=True)
-    command.add_argument("--diff", type=int, choices=(0, 1), required=True)
+    command.add_argument("--diff", type=mode_value, required=True)
     command.add_argument("--conversions", type=int, default=10)
 
     command = kinds.add_parser("offset")

@@ -595,3 +595,12 @@ def test_spice_value_scales():
 def test_spice_value_garbled():
     with pytest.raises(Exception):
         pulses.spice_value("5 pico")
+
+
+def test_mode_value_forms():
+    assert pulses.mode_value("0.0") == 0
+    assert pulses.mode_value("1") == 1
+    with pytest.raises(Exception):
+        pulses.mode_value("0.5")
+    with pytest.raises(Exception):
+        pulses.mode_value("single")
