@@ -4,13 +4,14 @@
 
 * branch A
 Xreset_a sense_a rst vss slitau_reset
-Xsw_a sense_a ta1 ta2 ta3 ta4 ta5 ex ca0 ca1 ca2 ca3 ca4 ca5 vdd vss slitau_ladder_sw
+* the ladder has its MSB at the sense end, so switch 0 takes code bit 5
+Xsw_a sense_a ta1 ta2 ta3 ta4 ta5 ex ca5 ca4 ca3 ca2 ca1 ca0 en vdd vss slitau_ladder_sw
 Xcomp_a sense_a cmp_a en vdd vss slitau_comp
 Xxor_a ex cmp_a pwm_a vdd vss slitau_xor
 
 * branch B, mirror of A
 Xreset_b sense_b rst vss slitau_reset
-Xsw_b sense_b tb1 tb2 tb3 tb4 tb5 ex cb0 cb1 cb2 cb3 cb4 cb5 vdd vss slitau_ladder_sw
+Xsw_b sense_b tb1 tb2 tb3 tb4 tb5 ex cb5 cb4 cb3 cb2 cb1 cb0 en vdd vss slitau_ladder_sw
 Xcomp_b sense_b cmp_b en vdd vss slitau_comp
 Xxor_b ex cmp_b pwm_b vdd vss slitau_xor
 

@@ -2,6 +2,9 @@ Slitau comparator bench
 .csparam supply={vdd}
 .param rsense=292k
 
+* The default reltol steps over the slow slew of the first stage and moves the delays by about 1 ns.
+.option reltol=1e-4
+
 * supplies, the comparator on its own
 Vcmp vddc 0 {vdd}
 Vdd vdd 0 {vdd}
@@ -29,6 +32,7 @@ Cwire pwm 0 5f
 
 .control
 save in out vcmp#branch vmeter#branch @n.xcmp.xmn1.nsg13_lv_nmos[ids]
+set measured = ( )
 
 * trip point and first-stage peak from a slow sweep, reset off
 dc vex 0 $&supply 1m
@@ -62,6 +66,7 @@ meas tran qin integ vmeter#branch from=tstart to=tcross
 let iavg_ua = iavg*1e6
 let cin_ff = qin/$vtrip*1e15
 set delay_lock = "$&delay"
+set measured = ( $measured $&delay )
 set iavg_ua = "$&iavg_ua"
 set cin_ff = "$&cin_ff"
 
@@ -73,6 +78,7 @@ meas tran tin when v(in)=$vtrip rise=1 td=11u
 meas tran tout when v(out)=half rise=1 td=11u
 let delay = tout - tin
 set delay_fast_ramp = "$&delay"
+set measured = ( $measured $&delay )
 alter rsense 417k
 tran 2n 20u
 let half = supply/2
@@ -80,23 +86,27 @@ meas tran tin when v(in)=$vtrip rise=1 td=11u
 meas tran tout when v(out)=half rise=1 td=11u
 let delay = tout - tin
 set delay_slow_ramp = "$&delay"
+set measured = ( $measured $&delay )
 
 * fixed delay, intercept of a straight-line fit of delay against tau
-let tau = vector(3)
-let tau[0] = 3.504u
-let tau[1] = 2.496u
-let tau[2] = 5.004u
-let delay = vector(3)
-let delay[0] = $delay_lock
-let delay[1] = $delay_fast_ramp
-let delay[2] = $delay_slow_ramp
-let tau_mean = mean(tau)
-let delay_mean = mean(delay)
-let slope = mean((tau - tau_mean)*(delay - delay_mean))/mean((tau - tau_mean)*(tau - tau_mean))
-let delay_fixed_ns = (delay_mean - slope*tau_mean)*1e9
-let delay_lock_ns = $delay_lock*1e9
-set delay_fixed_ns = "$&delay_fixed_ns"
-set delay_lock_ns = "$&delay_lock_ns"
+* A ramp whose measures failed leaves no entry in the list, and the delay figures stay blank.
+if $#measured = 3
+  let tau = vector(3)
+  let tau[0] = 3.504u
+  let tau[1] = 2.496u
+  let tau[2] = 5.004u
+  let delay = vector(3)
+  let delay[0] = $delay_lock
+  let delay[1] = $delay_fast_ramp
+  let delay[2] = $delay_slow_ramp
+  let tau_mean = mean(tau)
+  let delay_mean = mean(delay)
+  let slope = mean((tau - tau_mean)*(delay - delay_mean))/mean((tau - tau_mean)*(tau - tau_mean))
+  let delay_fixed_ns = (delay_mean - slope*tau_mean)*1e9
+  let delay_lock_ns = $delay_lock*1e9
+  set delay_fixed_ns = "$&delay_fixed_ns"
+  set delay_lock_ns = "$&delay_lock_ns"
+end
 
 * power-down, sense held at 0 by the reset switch
 alter ven dc=0

@@ -17,12 +17,12 @@ Csb sense_b 0 {csense}
 Cpa sense_a 0 2p
 Cpb sense_b 0 2p
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 save ex pwm_a pwm_b pwm_diff sense_a sense_b ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5 vdda#branch
-tran 100n 103u
+tran 20n 103u
 wrdata lock_waves.txt ex pwm_a pwm_b pwm_diff  ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5
 .endc
 .end

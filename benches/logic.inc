@@ -26,11 +26,17 @@ Alogic_inputs [rst_n en diff pwm_a_buffered pwm_b_buffered pwm_diff_buffered]
 * queue_size within one analog step, and at the default of 128 a 1 us step
 * lost a quarter of the clock edges, so the queue is sized for steps of
 * hundreds of microseconds.
+* d_cosim can't step back. When an output lands more than its delay in the past
+* of an accepted analog step, it cuts that step short, and now and then the
+* solver then stopped with a timestep too small (3 whole-circuit runs in 90).
+* The delay is therefore set to the decks' largest step, 20 ns, so an output
+* never needs a cut. exc and the codes reach the analog 20 ns late; the count
+* window then closes 20 ns early against ex, well inside the lock judge's 50 ns.
 Alogic [logic_pwm_diff logic_pwm_b logic_pwm_a logic_diff logic_en logic_rst_n logic_clk]
 + [logic_sign logic_locked logic_valid
 +  logic_cb5 logic_cb4 logic_cb3 logic_cb2 logic_cb1 logic_cb0
 +  logic_ca5 logic_ca4 logic_ca3 logic_ca2 logic_ca1 logic_ca0 logic_exc] slitau_logic
-.model slitau_logic d_cosim simulation="$ROOT/build/cosim/slitau_cosim.so" delay=100p
+.model slitau_logic d_cosim simulation="$ROOT/build/cosim/slitau_cosim.so" delay=20n
 + queue_size=100000
 
 * Outputs

@@ -1,5 +1,6 @@
 Slitau XOR pulse gate bench
 .csparam supply={vdd}
+.option reltol=1e-4
 
 Vdd vdd 0 {vdd}
 
