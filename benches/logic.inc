@@ -29,8 +29,8 @@ Alogic_inputs [rst_n en diff pwm_a_buffered pwm_b_buffered pwm_diff_buffered]
 * d_cosim can't step back. When an output lands more than its delay in the past
 * of an accepted analog step, it cuts that step short, and now and then the
 * solver then stopped with a timestep too small (3 whole-circuit runs in 90).
-* The delay is therefore set to the decks' largest step, 20 ns, so an output
-* never needs a cut. exc and the codes reach the analog 20 ns late; the count
+* The delay is therefore 20 ns, above the decks' largest step of 17.3 ns, so an
+* output never needs a cut. exc and the codes reach the analog 20 ns late; the count
 * window then closes 20 ns early against ex, well inside the lock judge's 50 ns.
 Alogic [logic_pwm_diff logic_pwm_b logic_pwm_a logic_diff logic_en logic_rst_n logic_clk]
 + [logic_sign logic_locked logic_valid

@@ -24,7 +24,7 @@ Cpb sense_b 0 2p
 set wr_singlescale
 set wr_vecnames
 save ex pwm_a pwm_b pwm_diff sense_a sense_b ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5 vdda#branch
-tran 20n 87u
+tran 20n 87u 0 17.3n
 wrdata power_waves.txt ex pwm_a pwm_b pwm_diff i(vdda) ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5
 .endc
 .end
