@@ -9,10 +9,8 @@ Slitau comparator bench
 Vcmp vddc 0 {vdd}
 Vdd vdd 0 {vdd}
 
-* enable, excitation and reset with the excitation buffer's output resistance
+* excitation and reset with the excitation buffer's output resistance
 * The second on-phase stays high so that the slowest ramp below still crosses.
-Ven ens 0 {vdd}
-Ren ens en 500
 Vex exs 0 dc 0 pwl(0 0 1u 0 1.003u {vdd} 6u {vdd} 6.003u 0 11u 0 11.003u {vdd})
 Rex exs ex 500
 Vrst rsts 0 dc 0 pwl(0 {vdd} 0.99u {vdd} 0.993u 0 6.005u 0 6.008u {vdd} 10.99u {vdd} 10.993u 0)
@@ -25,13 +23,16 @@ Xreset sense rst 0 slitau_reset
 Vmeter sense in 0
 
 * comparator loaded by its pulse gate
-Xcmp in out en vddc 0 slitau_comp
+Xcmp in out rst vddc 0 slitau_comp
 Xgate ex out pwm vdd 0 slitau_xor
+.include $ROOT/analog/slitau_reset.spice
+.include $ROOT/analog/slitau_comp.spice
+.include $ROOT/analog/slitau_xor.spice
 Xnext pwm_buf pwm vdd 0 sg13g2_buf_1
 Cwire pwm 0 5f
 
 .control
-save in out vcmp#branch vmeter#branch @n.xcmp.xmn1.nsg13_lv_nmos[ids]
+save in out rst vcmp#branch vmeter#branch @n.xcmp.xmn1.nsg13_lv_nmos[ids]
 set measured = ( )
 
 * trip point and first-stage peak from a slow sweep, reset off
@@ -63,6 +64,10 @@ meas tran iavg avg supply_current from=1u to=11u
 meas tran tstart when v(in)=0.01 rise=1
 meas tran tcross when v(in)=$vtrip rise=1
 meas tran qin integ vmeter#branch from=tstart to=tcross
+meas tran thold when v(rst)=half rise=1 td=6u
+meas tran trelease when v(out)=half fall=1 td=6u
+let hold_ns = (trelease - thold)*1e9
+set hold_ns = "$&hold_ns"
 let iavg_ua = iavg*1e6
 let cin_ff = qin/$vtrip*1e15
 set delay_lock = "$&delay"
@@ -108,8 +113,7 @@ if $#measured = 3
   set delay_lock_ns = "$&delay_lock_ns"
 end
 
-* power-down, sense held at 0 by the reset switch
-alter ven dc=0
+* held by rst, as in power-down, sense at 0 through the reset switch
 tran 2n 1u
 let supply_current = -vcmp#branch
 meas tran ipd avg supply_current from=0.2u to=0.9u
@@ -123,6 +127,7 @@ echo "ipeak_ua = $ipeak_ua"
 echo "cin_ff = $cin_ff"
 echo "delay_lock_ns = $delay_lock_ns"
 echo "delay_fixed_ns = $delay_fixed_ns"
+echo "hold_ns = $hold_ns"
 echo "iavg_ua = $iavg_ua"
 echo "ipd_na = $ipd_na"
 echo "out_pd_v = $out_pd_v"

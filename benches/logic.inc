@@ -48,6 +48,43 @@ Alogic_flags [logic_valid logic_locked logic_sign] [valid locked sign] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1e-15 t_rise=100p t_fall=100p
 
+* Edge markers
+* Each logic edge that reaches the analog gets a second breakpoint 10 ps later, from a
+* marker bridge that loads only its own 1 MOhm resistor. Without it the first step after
+* an exc edge can swallow the whole 100 ps bridge ramp, and Newton then runs away to NaN
+* ("timestep too small" at ss, 1.32 V, -20 C with 2 pF).
+Amark_exc logic_exc mark_exc_d logic_mark
+Amark_ca0 logic_ca0 mark_ca0_d logic_mark
+Amark_ca1 logic_ca1 mark_ca1_d logic_mark
+Amark_ca2 logic_ca2 mark_ca2_d logic_mark
+Amark_ca3 logic_ca3 mark_ca3_d logic_mark
+Amark_ca4 logic_ca4 mark_ca4_d logic_mark
+Amark_ca5 logic_ca5 mark_ca5_d logic_mark
+Amark_cb0 logic_cb0 mark_cb0_d logic_mark
+Amark_cb1 logic_cb1 mark_cb1_d logic_mark
+Amark_cb2 logic_cb2 mark_cb2_d logic_mark
+Amark_cb3 logic_cb3 mark_cb3_d logic_mark
+Amark_cb4 logic_cb4 mark_cb4_d logic_mark
+Amark_cb5 logic_cb5 mark_cb5_d logic_mark
+.model logic_mark d_buffer rise_delay=10p fall_delay=10p
+Amark_out [mark_exc_d mark_ca0_d mark_ca1_d mark_ca2_d mark_ca3_d mark_ca4_d mark_ca5_d
++ mark_cb0_d mark_cb1_d mark_cb2_d mark_cb3_d mark_cb4_d mark_cb5_d]
++ [mark_exc mark_ca0 mark_ca1 mark_ca2 mark_ca3 mark_ca4 mark_ca5
++  mark_cb0 mark_cb1 mark_cb2 mark_cb3 mark_cb4 mark_cb5] logic_out
+Rmark_exc mark_exc 0 1meg
+Rmark_ca0 mark_ca0 0 1meg
+Rmark_ca1 mark_ca1 0 1meg
+Rmark_ca2 mark_ca2 0 1meg
+Rmark_ca3 mark_ca3 0 1meg
+Rmark_ca4 mark_ca4 0 1meg
+Rmark_ca5 mark_ca5 0 1meg
+Rmark_cb0 mark_cb0 0 1meg
+Rmark_cb1 mark_cb1 0 1meg
+Rmark_cb2 mark_cb2 0 1meg
+Rmark_cb3 mark_cb3 0 1meg
+Rmark_cb4 mark_cb4 0 1meg
+Rmark_cb5 mark_cb5 0 1meg
+
 * Drivers
 Xexc_drive exc exc_bridge vddl 0 sg13g2_buf_1
 Xca0_drive ca0 ca0_bridge vddl 0 sg13g2_buf_1

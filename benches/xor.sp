@@ -12,6 +12,7 @@ Rb bs b 500
 
 * gate loaded by a kit buffer and its wire
 Xgate a b y vdd 0 slitau_xor
+.include $ROOT/analog/slitau_xor.spice
 Xnext ybuf y vdd 0 sg13g2_buf_1
 Cwire y 0 5f
 

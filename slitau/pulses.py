@@ -19,6 +19,11 @@ KEEP_LOW = 0.10
 KEEP_HIGH = 0.90
 REACH = 0.02
 MIN_POINTS = 6
+T_ON_NOMINAL = 5e-6
+T_ON_TOLERANCE = 20e-9
+SWING_LOW = 0.10
+SWING_HIGH = 0.90
+RAIL_MARGIN = 0.25
 
 
 class PulseError(ValueError):
@@ -58,10 +63,32 @@ class Waveform:
         return self._crossings[key]
 
 
+def read_text(path):
+    with open(path, "rb") as handle:
+        raw = handle.read()
+    if not raw:
+        raise PulseError(f"{path}: empty file, no header and no data")
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw[:error.start].count(b"\n") + 1
+        raise PulseError(
+            f"{path}: line {line}: byte 0x{raw[error.start]:02x} is not UTF-8 text "
+            f"(a binary file, or text in another encoding)") from None
+    if "\0" in text:
+        line = text[:text.index("\0")].count("\n") + 1
+        raise PulseError(f"{path}: line {line}: NUL byte, a binary file and not wrdata text")
+
+    # wrdata ends every line with a newline, so a last line without one was cut short.
+    if not text.endswith("\n"):
+        last = text.count("\n") + 1
+        raise PulseError(f"{path}: line {last} has no newline at its end (file cut short while written?)")
+    return text
+
+
 def read_waveform(path):
     path = str(path)
-    with open(path) as handle:
-        lines = handle.read().splitlines()
+    lines = read_text(path).splitlines()
 
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
@@ -106,7 +133,7 @@ def read_waveform(path):
         bad = int(np.nonzero(steps <= 0)[0][0]) + 1
         raise PulseError(
             f"{path}: line {rows[bad][0]}, signal 'time': time does not increase "
-            f"({time[bad - 1]:.6g} then {time[bad]:.6g})")
+            f"({float(time[bad - 1])!r} then {float(time[bad])!r})")
 
     columns = {name: data[:, index] for index, name in enumerate(names)}
     return Waveform(path, time, columns)
@@ -148,6 +175,30 @@ class Pulse:
     clipped: bool
 
 
+CODE_SIGNALS = tuple(f"{prefix}{bit}" for prefix in ("ca", "cb") for bit in range(CODE_BITS))
+
+
+def check_count(path, option, count):
+    if count < 1:
+        raise PulseError(f"{path}: {option} must be at least 1, got {count}")
+
+
+def check_levels(wave, vdd, swinging, steady=()):
+    """Every signal stays near the rails of vdd, and those in swinging reach both logic levels."""
+    for name in tuple(swinging) + tuple(steady):
+        values = wave.signal(name)
+        lowest, highest = float(values.min()), float(values.max())
+        if lowest < -RAIL_MARGIN * vdd or highest > (1 + RAIL_MARGIN) * vdd:
+            raise PulseError(
+                f"{wave.path}: signal '{normalize_name(name)}' spans {lowest:.4g} V to {highest:.4g} V, more than "
+                f"{RAIL_MARGIN * 100:.0f} % of --vdd {vdd:g} V outside the rails (a file in millivolts?)")
+        if name in swinging and (lowest > SWING_LOW * vdd or highest < SWING_HIGH * vdd):
+            raise PulseError(
+                f"{wave.path}: signal '{normalize_name(name)}' spans {lowest:.4g} V to {highest:.4g} V and never "
+                f"swings from {SWING_LOW * vdd:.4g} V to {SWING_HIGH * vdd:.4g} V ({SWING_LOW * 100:.0f} % and "
+                f"{SWING_HIGH * 100:.0f} % of --vdd {vdd:g} V)")
+
+
 def find_conversions(wave, vdd):
     level = vdd / 2
     rises = wave.crossings("ex", level, True)
@@ -158,13 +209,21 @@ def find_conversions(wave, vdd):
         if later.size == 0:
             break
         found.append(Conversion(len(found) + 1, float(rise), float(later[0])))
+
+    for conversion in found:
+        if abs(conversion.t_on - T_ON_NOMINAL) > T_ON_TOLERANCE:
+            raise PulseError(
+                f"{wave.path}: signal 'ex' is high for {conversion.t_on * 1e6:.6g} us in on-phase "
+                f"{conversion.number}, not {T_ON_NOMINAL * 1e6:g} us within {T_ON_TOLERANCE * 1e9:g} ns "
+                f"(wrong time scale?)")
     return found
 
 
-def need_conversions(wave, found, count, what):
-    if len(found) < count:
+def expect_conversions(wave, found, count, what):
+    if len(found) != count:
+        hint = " (run ended early?)" if len(found) < count else ""
         raise PulseError(
-            f"{wave.path}: signal 'ex' has {len(found)} complete on-phases, {what} needs {count}")
+            f"{wave.path}: signal 'ex' has {len(found)} complete on-phases, {what} expects exactly {count}{hint}")
 
 
 def measure_pulse(wave, name, conversion, vdd):
@@ -218,6 +277,60 @@ class Result:
     details: dict = dataclasses.field(default_factory=dict)
 
 
+# Pulses outside the on-phases
+
+@dataclasses.dataclass
+class OffPulse:
+    name: str
+    start: float
+    width: float
+
+
+def high_spans(wave, name, level):
+    """Stretches at or above level, as (start, end, still high at the end of the file)."""
+    values = wave.signal(name)
+    starts = [float(when) for when in wave.crossings(name, level, True)]
+    ends = [float(when) for when in wave.crossings(name, level, False)]
+    if values[0] >= level:
+        starts.insert(0, float(wave.time[0]))
+    still_high = bool(values[-1] >= level)
+    if still_high:
+        ends.append(float(wave.time[-1]))
+    spans = [(start, end, False) for start, end in zip(starts, ends)]
+    if still_high:
+        spans[-1] = (spans[-1][0], spans[-1][1], True)
+    return spans
+
+
+def off_phases(wave, vdd):
+    edges = [float(wave.time[0])]
+    for start, end, _ in high_spans(wave, "ex", vdd / 2):
+        edges += [start, end]
+    edges.append(float(wave.time[-1]))
+    return list(zip(edges[0::2], edges[1::2]))
+
+
+def longest_off_phase_pulse(wave, vdd, names=("pwm_a", "pwm_b", "pwm_diff")):
+    """Longest high time of any of names while ex is low; a pulse still high at an ex fall counts from it."""
+    phases = off_phases(wave, vdd)
+    longest = None
+    for name in names:
+        for start, end, still_high in high_spans(wave, name, vdd / 2):
+            for phase_start, phase_end in phases:
+                begin, stop = max(start, phase_start), min(end, phase_end)
+                if stop <= begin:
+                    continue
+
+                # Its real width is unknown, and a lower bound could pass a limit that the pulse misses.
+                if still_high and stop == phase_end == float(wave.time[-1]):
+                    raise PulseError(
+                        f"{wave.path}: signal '{normalize_name(name)}' is high in the off-phase from "
+                        f"{begin * 1e6:.4f} us to the end of the file, so its width is unknown")
+                if longest is None or stop - begin > longest.width:
+                    longest = OffPulse(normalize_name(name), begin, stop - begin)
+    return longest
+
+
 # Lock
 
 def judge_lock(codes, code_after_last, pulse, conversion):
@@ -246,11 +359,11 @@ def judge_lock(codes, code_after_last, pulse, conversion):
 
 
 def lock(path, vdd, diff, conversions=10):
+    check_count(path, "--conversions", conversions)
     wave = read_waveform(path)
+    check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b"), ("pwm_diff",) + CODE_SIGNALS)
     found = find_conversions(wave, vdd)
-    if len(found) != conversions:
-        raise PulseError(
-            f"{path}: signal 'ex' has {len(found)} complete on-phases, expected exactly {conversions}")
+    expect_conversions(wave, found, conversions, "lock")
 
     rows = []
     for conversion in found:
@@ -303,22 +416,28 @@ def lock(path, vdd, diff, conversions=10):
             f"ton {t_on * 1e6:.3f} us clip_a {int(pulse_a.clipped)} clip_b {int(pulse_b.clipped)}")
     lines += [f"not locked, {reason}" for reason in reasons]
 
+    off_pulse = longest_off_phase_pulse(wave, vdd)
+    if off_pulse is None:
+        lines.append("off-phase pulse: none")
+    else:
+        lines.append(f"off-phase pulse: {off_pulse.name} {off_pulse.width * 1e9:.2f} ns "
+                     f"from {off_pulse.start * 1e6:.4f} us")
+
     figures = {
         "settle_conversions": settle,
         "final_fill_pct": final_fill * 100,
         "final_code_a": codes_a[-1],
         "final_code_b": codes_b[-1],
+        "off_phase_pulse_ns": 0.0 if off_pulse is None else off_pulse.width * 1e9,
     }
-    return Result(figures, lines, {"rows": rows, "reasons": reasons})
+    return Result(figures, lines, {"rows": rows, "reasons": reasons, "off_pulse": off_pulse})
 
 
 # Measured conversions after lock
 
-def measured_rows(wave, vdd, measured, what):
-    if measured < 1:
-        raise PulseError(f"{wave.path}: {what} needs at least one measured conversion")
+def measured_rows(wave, vdd, conversions, measured, what):
     found = find_conversions(wave, vdd)
-    need_conversions(wave, found, measured, what)
+    expect_conversions(wave, found, conversions, what)
     rows = []
     for conversion in found[-measured:]:
         row = {
@@ -342,9 +461,18 @@ def measured_rows(wave, vdd, measured, what):
     return rows
 
 
-def offset(path, vdd, measured=2):
+def check_measured(path, conversions, measured):
+    check_count(path, "--conversions", conversions)
+    check_count(path, "--measured", measured)
+    if measured > conversions:
+        raise PulseError(f"{path}: --measured {measured} is more than --conversions {conversions}")
+
+
+def offset(path, vdd, measured=2, conversions=7):
+    check_measured(path, conversions, measured)
     wave = read_waveform(path)
-    rows = measured_rows(wave, vdd, measured, "offset")
+    check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b"), CODE_SIGNALS)
+    rows = measured_rows(wave, vdd, conversions, measured, "offset")
     widths_a = np.array([row["pulse_a"].width for row in rows])
     widths_b = np.array([row["pulse_b"].width for row in rows])
     mean_a, mean_b = widths_a.mean(), widths_b.mean()
@@ -372,11 +500,13 @@ def rising_through(wave, name, level, conversion):
     return float(found[0])
 
 
-def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, measured=2):
+def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, measured=2, conversions=7):
     if dc == 0:
         raise PulseError(f"{path}: sensitivity needs a nonzero --dc")
+    check_measured(path, conversions, measured)
     wave = read_waveform(path)
-    rows = measured_rows(wave, vdd, measured, "sensitivity")
+    check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b"), ("pwm_diff", "sense_a", "sense_b") + CODE_SIGNALS)
+    rows = measured_rows(wave, vdd, conversions, measured, "sensitivity")
     c_a = cnom + dc / 2
     c_b = cnom - dc / 2
 
@@ -427,11 +557,18 @@ def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, measured=2):
 
 # Supply power
 
-def power(path, vdd, supply="i(vdda)", first=6, last=8):
-    if first < 1 or last < first:
-        raise PulseError(f"{path}: power window {first} to {last} is not a range of conversions")
+def power(path, vdd, supply="i(vdda)", first=6, last=8, conversions=8):
+    check_count(path, "--conversions", conversions)
+    if first < 1 or last < first or last > conversions:
+        raise PulseError(
+            f"{path}: power window {first} to {last} is not a range within {conversions} conversions")
     wave = read_waveform(path)
+    check_levels(wave, vdd, ("ex",))
+    found = find_conversions(wave, vdd)
+    expect_conversions(wave, found, conversions, "power")
     current = wave.signal(supply)
+
+    # The window ends where the next on-phase starts, so the run must reach that ex rise.
     rises = wave.crossings("ex", vdd / 2, True)
     if rises.size < last + 1:
         raise PulseError(
@@ -496,11 +633,12 @@ def linearity(paths, vdd):
     points = []
     for path in linearity_files(paths):
         wave = read_waveform(path)
+        check_levels(wave, vdd, ("ex",), ("pwm_a", "pwm_b"))
         csense = wave.signal("csense_pf")
         if np.ptp(csense) > 1e-9 * max(abs(csense[0]), 1.0):
             raise PulseError(f"{path}: signal 'csense_pf' is not constant")
         found = find_conversions(wave, vdd)
-        need_conversions(wave, found, 1, "linearity")
+        expect_conversions(wave, found, 1, "linearity")
         conversion = found[0]
 
         point = {"path": path, "csense": float(csense[0]), "t_on": conversion.t_on}
@@ -582,6 +720,7 @@ def parse_arguments(argv):
     command.add_argument("file")
     command.add_argument("--vdd", type=float, required=True)
     command.add_argument("--measured", type=int, default=2)
+    command.add_argument("--conversions", type=int, default=7)
 
     command = kinds.add_parser("sensitivity")
     command.add_argument("file")
@@ -590,6 +729,7 @@ def parse_arguments(argv):
     command.add_argument("--cnom", type=spice_value, default=10e-12)
     command.add_argument("--cpar", type=spice_value, default=2e-12)
     command.add_argument("--measured", type=int, default=2)
+    command.add_argument("--conversions", type=int, default=7)
 
     command = kinds.add_parser("power")
     command.add_argument("file")
@@ -597,6 +737,7 @@ def parse_arguments(argv):
     command.add_argument("--supply", default="i(vdda)")
     command.add_argument("--first", type=int, default=6)
     command.add_argument("--last", type=int, default=8)
+    command.add_argument("--conversions", type=int, default=8)
 
     command = kinds.add_parser("linearity")
     command.add_argument("files", nargs="+")
@@ -607,16 +748,18 @@ def parse_arguments(argv):
 
 def run(arguments):
     if arguments.vdd <= 0:
-        raise PulseError(f"--vdd must be positive, got {arguments.vdd}")
+        where = arguments.file if arguments.kind != "linearity" else " ".join(arguments.files)
+        raise PulseError(f"{where}: --vdd must be positive, got {arguments.vdd}")
     if arguments.kind == "lock":
         return lock(arguments.file, arguments.vdd, arguments.diff, arguments.conversions)
     if arguments.kind == "offset":
-        return offset(arguments.file, arguments.vdd, arguments.measured)
+        return offset(arguments.file, arguments.vdd, arguments.measured, arguments.conversions)
     if arguments.kind == "sensitivity":
         return sensitivity(arguments.file, arguments.vdd, arguments.dc, arguments.cnom, arguments.cpar,
-                           arguments.measured)
+                           arguments.measured, arguments.conversions)
     if arguments.kind == "power":
-        return power(arguments.file, arguments.vdd, arguments.supply, arguments.first, arguments.last)
+        return power(arguments.file, arguments.vdd, arguments.supply, arguments.first, arguments.last,
+                     arguments.conversions)
     return linearity(arguments.files, arguments.vdd)
 
 

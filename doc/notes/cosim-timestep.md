@@ -29,3 +29,27 @@ sensitivity and linearity keep reltol 1e-4 because their figures rest on nanosec
 
 A related find: with d_cosim's default queue of 128 input events, a 1 µs analog step lost clock
 edges and exc came out with a 13.4 to 13.9 µs period. The queue is now 100,000 events.
+
+## The 17.3 ns step was a cure by chance
+
+The lock bench at ss, 1.32 V, −20 C with res and cap wcs and a 2 pF sensor still stopped at
+31.035 µs, the third fall of exc, with a timestep of 2.2e-20, on every rerun with the 17.3 ns
+largest step. The mechanism, as traced in that run: after the exc edge the first step is a
+tenth of the last one (1.73 ns, backward Euler), the dac_bridge's 100 ps ramp falls wholly
+inside it because the bridge sets no breakpoint at the ramp's end, and Newton runs away inside
+the kit buffer until every node is NaN. No smaller step recovers from that, so the message
+names no node.
+
+Fix: every logic output that crosses into the analog (exc and the twelve code bits) also
+drives a marker, a 10 ps d_buffer into a dac_bridge loaded by 1 MΩ to ground and by nothing
+else (benches/logic.inc). Its edge sets a breakpoint 10 ps after the real one, so the solver
+takes a short step inside the bridge ramp. The failing case then ran through and locked at
+code 29 after 2 conversions (`signoff sim signoff/slitau.toml lock --corner slow --at vdd=1.32
+--at temp=-20 --at csense=2p --at diff=0`, 46 s of CPU). The 18 lock runs at typ, slow and fast
+gave the same codes and fills (within 0.01 %) as the CI run of commit 71772d5, and every
+whole-circuit run since has finished (see the README and doc/crossings.md for the runs).
+
+What stays unproven: we did not find why the first step after an edge is allowed to swallow a
+bridge ramp, and the markers are shown to work only on the runs we made. The 17.3 ns largest
+step and the 20 ns d_cosim delay stay as they were, because the markers were tried with them
+only.
