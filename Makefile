@@ -5,14 +5,20 @@ SIGNOFF ?= signoff
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Python environment of the extractor, its tests and the sign-off post commands
+VENV := $(CURDIR)/build/venv
+PYTHON_PACKAGES := numpy pytest
+HOST_PATH := $(subst $(VENV)/bin:,,$(PATH))
+export PATH := $(VENV)/bin:$(HOST_PATH)
+
 include rtl/cosim.mk
 
-.PHONY: all typ test check clean
+.PHONY: all typ test check clean venv
 
-all: cosim
+all: cosim layout
 
 # whole front end at typical, 2, 10 and 50 pF, single mode
-typ: cosim
+typ: cosim layout venv
 	$(SIGNOFF) sim signoff/slitau.toml lock --corner typ --at diff=0 -j 3 --out build/typ
 	@for sensor in 2p 10p 50p; do \
 		run=$$(ls -d build/typ/spec/lock/typ_csense_$${sensor}_*); \
@@ -20,10 +26,21 @@ typ: cosim
 		$(PYTHON) -m slitau.pulses lock $$run/lock_waves.txt --vdd 1.2 --diff 0 --conversions 10 || exit 1; \
 	done
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: cosim test
+# The package list is kept in the venv, so a changed list or a broken install builds it again.
+venv:
+	@if [ "$$(cat $(VENV)/packages 2>/dev/null)" != "$(PYTHON_PACKAGES)" ]; then \
+		set -e; \
+		echo "python venv $(VENV): $(PYTHON_PACKAGES)"; \
+		rm -rf $(VENV); \
+		PATH="$(HOST_PATH)" python3 -m venv $(VENV); \
+		$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES); \
+		echo "$(PYTHON_PACKAGES)" > $(VENV)/packages; \
+	fi
+
+check: cosim layout test
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -31,3 +48,75 @@ check: cosim test
 
 clean:
 	rm -rf build
+
+# Crossings of the supply and temperature ranges (benches/crossings.toml), outside CI
+CROSSINGS := slow,slow_high_supply,fast_low_supply,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot
+CROSSING_SENSORS := 2p,3.3p,10p,22p,50p
+CROSSING_BLOCKS := comp xor exbuf reset ladder_sw ladder
+RUN_SOURCE = $$(if [ -z "$$(git status --porcelain)" ]; then echo "commit"; else echo "the working tree on top of commit"; fi) $$(git rev-parse --short HEAD)
+
+.PHONY: crossings corners mc
+crossings corners mc: SHELL := /bin/bash
+crossings corners mc: .SHELLFLAGS := -o pipefail -c
+
+# Every run is kept and printed, so the table also lists the runs that failed.
+crossings: cosim layout venv
+	@mkdir -p build/crossings
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) \
+		-j $(JOBS) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml lock --corner $(CROSSINGS) --at diff=0 --at csense=$(CROSSING_SENSORS) \
+		-j $(JOBS) --out build/crossings/lock 2>&1 | tee build/crossings/lock.txt || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml powerdown --corner $(CROSSINGS) \
+		-j $(JOBS) --out build/crossings/powerdown 2>&1 | tee build/crossings/powerdown.txt || status=1; \
+	$(PYTHON) -m slitau.crossings --corners $(CROSSINGS) --sensors $(CROSSING_SENSORS) \
+		--source "$(RUN_SOURCE), make crossings JOBS=$(JOBS)" \
+		build/crossings/blocks.txt build/crossings/lock.txt build/crossings/powerdown.txt \
+		> build/crossings/table.md || status=1; \
+	cat build/crossings/table.md; \
+	exit $$status
+
+# make typ at typ, slow and fast
+corners: cosim layout venv
+	@status=0; \
+	$(SIGNOFF) sim signoff/slitau.toml lock --corner typ,slow,fast --at diff=0 -j $(JOBS) --out build/corners || status=1; \
+	for corner in typ slow fast; do \
+		for sensor in 2p 10p 50p; do \
+			run=$$(ls -d build/corners/spec/lock/$${corner}_csense_$${sensor}_*); \
+			vdd=$$(sed -n '/^\.param vdd=/{s/^\.param vdd=//p;q;}' $$run/run.sp); \
+			echo "== $$corner, $$sensor: $$run"; \
+			$(PYTHON) -m slitau.pulses lock $$run/lock_waves.txt --vdd $$vdd --diff 0 --conversions 10 || status=1; \
+		done; \
+	done; \
+	exit $$status
+
+# offset bench, 30 fixed-seed mismatch samples at typ and slow
+# signoff prints the offset row's 3 sigma, the loop each sample's figure.
+mc: cosim layout venv
+	@status=0; \
+	$(SIGNOFF) sim signoff/slitau.toml offset --corner typ,slow --samples 30 -j $(JOBS) --out build/mc || status=1; \
+	for run in $$(ls -dv build/mc/spec/offset/*/); do \
+		figure=$$(grep -s '^offset_pct = ' $$run/post.log) || { figure="no figure, see $${run}run.log"; status=1; }; \
+		echo "$$(basename $$run): $$figure"; \
+	done; \
+	exit $$status
+
+# Drawn core: Magic layout in build/layout, its extraction and a picture for doc/
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: layout pex layout-png
+
+# Magic exits 0 even when the script stops on an error, so the last file it writes is checked.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/slitau_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/slitau_core.tcl </dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/slitau_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+pex: layout
+	$(SIGNOFF) extract signoff/slitau_core.toml
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core.gds doc/slitau_core_layout.png
