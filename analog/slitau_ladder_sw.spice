@@ -1,7 +1,8 @@
 * Slitau ladder switches, one branch: switch k shorts t_k to t_k+1 while s_k is low and en is high
 .subckt slitau_ladder_sw t0 t1 t2 t3 t4 t5 t6 s0 s1 s2 s3 s4 s5 en vdd vss
 * L 0.3u, since at ss the 0.13u devices have the higher threshold; 6u/12u give 1.53 kOhm at
-* mid-rail at slow. Off leakage stays in the pA range because an open switch's source sits above vss.
+* mid-rail at slow. An open switch's NMOS leaks only pA, because its source sits above vss, but its
+* PMOS leaks 4.5 nA at ff and 85 C when the upper tap is at ex and the lower one at 0.65*VDD.
 XMn0 t0 gn0 t1 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp0 t0 gp0 t1 vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMn1 t1 gn1 t2 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u

@@ -111,3 +111,86 @@ Cases from the second reading
      - count, sign and locked update with valid, and code_a and code_b hold the conversion's
        code until the cycle after valid.
      - Logic bench case for the pairing (not built yet, on the pending list).
+
+Review of the first landing
+---------------------------
+
+The first complete landing was run from a clean clone (CI, ``make typ``, the lock bench at
+further sensors and at crossings of the specification's ranges, the range logic in its own
+Icarus testbench, and the pulse extractor on damaged files), and a reviewer read the plan's
+changes. Every row was met on the schematic at every corner. The cases below broke or came
+close. The four range-logic cases, gathered in case 19, are mended together with the logic
+bench, which is not built yet, and stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The lock bench at ss, 1.32 V, −20 C with wcs passives and 2 pF stops with "timestep too
+       small" at the third fall of exc (31.035 µs), on every rerun. The 17.3 ns largest step had
+       avoided it at the three corners by chance.
+     - High
+     - Every logic output that reaches the analog (exc and the code bits) drives a marker
+       bridge whose edge sets a breakpoint 10 ps later (benches/logic.inc). The failing case
+       locks at code 29. Two more losses of the operating point, found later in the mismatch
+       samples at slow and the 50 pF lock run at fast, are cured by the KLU solver
+       (doc/notes/solver-operating-point.md).
+     - Every whole-circuit run of CI, of ``make crossings``, ``make corners`` and ``make mc``
+       finishes (README, doc/crossings.md, doc/corners.md).
+   * - 13
+     - After every fall of ex, pwm_a and pwm_b carry a second pulse of 7 to 258 ns while the
+       reset pulls the sense node below the trip point, and pwm_diff an 11 ns glitch when the
+       sensors differ.
+     - Medium
+     - The comparator's footer and clamp are driven from rst through a local inverter, so the
+       comparator is held off for the whole off-phase. What remains is the break-before-make
+       time and the clamp's delay. The extractor reads the first falling edge after ex rises.
+     - Row off_phase_pulse (project row, at most 10 ns) from the lock bench at every corner;
+       pytest cases with trailing pulses of 2 and 9 ns.
+   * - 14
+     - Power-down at fast is 166 nA against 200 nA.
+     - Medium
+     - Leaking PMOS at 0.18 or 0.25 µm with their width scaled for the same drive at slow, and
+       minimum NMOS in the buffer's delay inverters (doc/notes/powerdown-leakage.md).
+     - Row powerdown at every corner and at the crossings.
+   * - 15
+     - The comparator's fixed delay is 19.2 ns at slow against its 15 ns budget.
+     - Low
+     - None in this round. Three attempts are recorded in
+       doc/notes/comparator-fixed-delay.md, and the figure is printed again on the extracted
+       core by the core_comp bench.
+     - Row sensitivity on the extraction at every corner; pending list.
+   * - 16
+     - The pulse extractor printed tracebacks for non-UTF-8 bytes and for ``--conversions 0``,
+       and accepted a last line cut inside a number, times scaled by 1e6, a file in millivolts
+       and an offset file that ended early. Its time-order message showed two equal times.
+     - Medium
+     - Each fails with a message naming the file and the cause: a last line without its
+       newline, an on-phase more than 20 ns from 5 µs, a logic signal outside −25 % to 125 % of
+       VDD or never reaching both logic levels, a conversion count other than the bench's, and
+       both times printed in full.
+     - A pytest case each in tests/test_pulses.py.
+   * - 17
+     - ``make check`` failed with "No module named pytest" outside .ci/run.
+     - Medium
+     - make builds a venv under build/venv with what the tests import and puts it first on
+       PATH, for the tests and for the sign-off post commands.
+     - ``make test`` after deleting build/venv, with an empty HOME.
+   * - 18
+     - A 2 pF sensor at ss, 1.08 V, 85 C with bcs passives was estimated at code 72, beyond the
+       ladder. Simulated, the trip point there is 0.637·VDD and the sensor locks at code 60.
+     - Low
+     - None needed.
+     - ``make crossings`` (slow_bcs_hot).
+   * - 19
+     - Range logic: the dead band is 0.5 on downward moves, an open sensor reads as locked, only
+       the first pulse in the window is counted, and diff is read twice in one conversion.
+     - High
+     - Not mended yet. They come with the logic bench.
+     - Pending list (range_logic_repairs).
