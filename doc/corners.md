@@ -8,9 +8,9 @@ bench's 30 fixed-seed mismatch samples (seeds 1 to 30) at typ and slow and print
 offset_pct. The 3σ figure is the one that signoff prints for the offset row. Both targets keep
 going after a failed run and fail at the end, so every run's result is printed.
 
-Every figure below comes from the schematic (no block was drawn in these runs), on the working
-tree on top of commit 3d8abdd, and from runs made with `make corners JOBS=2` (folder
-build/corners) and `make mc JOBS=4` (folder build/mc).
+Every figure below simulates the extracted core, with the excitation buffer and the ladders as
+schematics, and comes from `make corners JOBS=8` (folder build/corners) and `make mc JOBS=8`
+(folder build/mc) on commit b01a7f5. Every run finished.
 
 ## Corners
 
@@ -19,46 +19,35 @@ of ten conversions.
 
 | Sensor | typ (tt, 1.2 V, 27 C) | slow (ss, 1.08 V, −20 C, wcs) | fast (ff, 1.32 V, 85 C, bcs) |
 |---|---|---|---|
-| 2 pF | 3, code 39, 81.1 % | 3, code 34, 80.6 % | 2, code 48, 79.4 % |
-| 10 pF | 2, code 13, 79.5 % | 2, code 11, 77.7 % | 2, code 16, 77.6 % |
-| 50 pF | 1, code 3, 79.4 % | 1, code 2, 63.1 % | stopped at 19.245 µs |
+| 2 pF | 4, code 38, 79.0 % | 3, code 34, 80.9 % | 2, code 48, 79.7 % |
+| 10 pF | 2, code 13, 79.6 % | 2, code 11, 77.9 % | 2, code 16, 77.7 % |
+| 50 pF | 1, code 3, 79.6 % | 1, code 2, 63.6 % | 2, code 4, 84.9 % |
 
-The codes move as expected. At typ a 2 pF sensor goes from code 1 to 31, 37 and 39, where it
-fills 81.1 %. At slow a 50 pF sensor stays at code 2 with 63.1 % fill, because code 3 would clip
-near 95 %. The off-phase pulse after each ex fall stays between 1.0 and 2.1 ns (row
-off_phase_pulse, at most 10 ns).
-
-The fast run with 50 pF stopped with "timestep too small" at 19.2448 µs, in the second on-phase
-at code 3. A rerun with `signoff sim signoff/slitau.toml lock --corner fast --at diff=0 --at
-csense=50p` stopped at the same time. A copy of its deck with the comparator's internal nodes
-saved, run by hand, shows where. Both sense nodes were at 0.955 V, the trip level, and the
-first-stage output x1 of comparator A was falling through 0.75 V while x2 rose through 0.58 V.
-The two sensors are equal and the run has no mismatch, so both comparators switch in the same
-step. The stop is inside the comparator's transition and not at a logic edge, so the edge
-markers of the range logic do not reach it. This case is one of the settle row's cases in CI.
+At typ a 2 pF sensor goes from code 1 to 31, 37 and 39 (81.3 %) and then steps down to 38
+(79.0 %). Its target at 39 is 38.4, inside the 0.625 dead band, so the step is the range logic's
+known fault on downward moves, whose band is 0.5. It is on the pending list with the logic
+bench. At slow a 50 pF sensor stays at code 2 with 63.6 % fill, because code 3 would clip near
+95 %. The off-phase pulse after each ex fall stays between 1.2 and 2.5 ns (row off_phase_pulse,
+at most 10 ns).
 
 ## Mismatch
 
-| Corner | Samples with a figure | offset_pct range, % | σ printed by signoff, % |
-|---|---|---|---|
-| typ | 30 of 30 | −0.874 to 0.618 | 0.379 |
-| slow | 14 of 30 | −0.882 to 0.564 | none |
+| Corner | Samples with a figure | offset_pct range, % | σ printed by signoff, % | 3σ about the mean, % |
+|---|---|---|---|---|
+| typ | 30 of 30 | −0.983 to 0.675 | 0.419 | −1.28 to +1.23 |
+| slow | 30 of 30 | −0.795 to 0.600 | 0.417 | −1.30 to +1.20 |
 
-At typ, three times the printed σ is 1.14 %, well inside ±3 %. signoff printed no 3σ figure for
-the offset row ("not measured"), because 16 of the 30 slow samples stopped before their first
-time point. In each of them dynamic gmin stepping, true gmin stepping, source stepping and the
-transient operating point all failed ("Transient op failed, timestep too small"), although the
-deck already allows 1000 operating-point iterations. Seeds 1, 2, 6, 9, 10, 13, 14, 15, 19, 20,
-22, 23, 24, 26, 27 and 29 failed. The CI run of commit 71772d5 measured all 30 slow samples,
-so the stops came with later changes in the working tree.
+Both are well inside ±3 %. With the SPARSE solver, 16 of the 30 slow samples had lost their
+operating point in an earlier run on the schematic. Both configurations now use KLU (design note
+Operating points lost with the SPARSE solver).
 
 The per-sample figures, in percent:
 
 | Seeds | typ | slow |
 |---|---|---|
-| 1 to 5 | 0.130, −0.213, 0.246, 0.498, −0.197 | stop, stop, 0.455, 0.564, −0.183 |
-| 6 to 10 | −0.234, −0.659, 0.618, 0.027, −0.135 | stop, −0.882, 0.212, stop, stop |
-| 11 to 15 | 0.035, −0.195, 0.155, 0.245, −0.874 | 0.259, −0.107, stop, stop, stop |
-| 16 to 20 | −0.837, 0.002, −0.273, 0.273, 0.309 | −0.637, −0.079, 0.332, stop, stop |
-| 21 to 25 | −0.175, 0.566, 0.460, −0.246, 0.263 | −0.336, stop, stop, stop, 0.288 |
-| 26 to 30 | 0.353, −0.379, 0.171, 0.004, 0.231 | stop, stop, −0.263, stop, 0.228 |
+| 1 to 5 | −0.294, 0.313, 0.274, 0.376, −0.590 | −0.593, 0.196, 0.478, 0.490, −0.551 |
+| 6 to 10 | 0.156, −0.279, 0.006, 0.221, 0.094 | 0.198, −0.452, −0.433, −0.197, 0.277 |
+| 11 to 15 | −0.594, −0.109, 0.499, −0.476, 0.203 | −0.409, −0.080, 0.298, −0.342, 0.461 |
+| 16 to 20 | −0.983, 0.569, −0.462, −0.240, 0.487 | −0.795, 0.531, 0.045, −0.127, 0.600 |
+| 21 to 25 | 0.098, 0.675, 0.595, −0.092, −0.487 | −0.072, 0.352, 0.593, 0.197, −0.548 |
+| 26 to 30 | −0.115, −0.381, 0.339, −0.393, −0.139 | −0.129, −0.525, −0.066, −0.598, −0.162 |

@@ -15,3 +15,16 @@ with reltol 1e-4); positive feedback from the second stage and a low-trip second
 
 The budget protects the sensitivity row. The whole-circuit sensitivity run at slow with
 dc = -500f printed gain_error_pct = -0.51 %, well inside ±3 %, so the miss stays a budget note.
+
+## On the drawn core
+
+The core_comp bench (benches/core_comp.sp) measures the trip point and the fixed delay of both
+comparators inside the core, driven by the excitation buffer and the ladders at codes 7, 10
+and 13 with 10 pF sensors, and fits the delay against the ramp time to the trip point. On the
+extracted core (`signoff sim signoff/slitau.toml core_comp comp --corner typ,slow,fast` on
+commit ac0b9fe) it printed 16.0, 23.8 and 12.7 ns at typ, slow and fast, the same for
+both branches to 0.001 ns. The comp bench on the comparator's schematic, which has no wire load
+since the core was drawn, printed 13.0, 17.5 and 11.7 ns. The extraction puts about 4.5 fF on
+the first-stage output x1, against the 1 fF that the schematic used to estimate, and that node
+sets the fixed delay. The sensitivity row still holds on the extraction, worst −0.55 % at slow.
+Shortening x1 in the drawing is the next thing to try.
