@@ -66,7 +66,8 @@ code (never below 1).
 ## Results
 
 The rows below come from the CI run of commit ac0b9fe, that is `bash .ci/run` in a fresh clone
-with an empty HOME, which took 795 s on 8 cores. Its `signoff run signoff/slitau.toml` ran every
+with an empty HOME, which took 795 s on 8 cores. A second CI run, on commit ff11eac, which
+changed only documents and the pending list, gave the same figures in 794 s. Its `signoff run signoff/slitau.toml` ran every
 bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V,
 85 C, res and cap bcs) and ended SIGNOFF OPEN, with only the rows of parts not built yet failing.
 `signoff run signoff/slitau_core.toml` ended SIGNOFF PASS: DRC and LVS of the drawn core, the
