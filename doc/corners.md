@@ -10,7 +10,8 @@ going after a failed run and fail at the end, so every run's result is printed.
 
 Every figure below simulates the extracted core, with the excitation buffer and the ladders as
 schematics, and comes from `make corners JOBS=8` (folder build/corners) and `make mc JOBS=8`
-(folder build/mc) on commit b01a7f5. Every run finished.
+(folder build/mc) on commit b01a7f5. Every run finished. Both targets, repeated in a fresh clone
+of commit cbace0b, printed the same figures.
 
 ## Corners
 
