@@ -356,16 +356,23 @@ def scale_signals(factor, only=None):
     return change
 
 
-def test_time_scaled_by_a_million_fails(tmp_path, capsys):
-    path = rewrite(three_conversions(tmp_path, "scaled.txt"), scale_time(1e6))
-    message = r"scaled\.txt: signal 'ex' is high for 5e\+06 us in on-phase 1, not 5 us within 20 ns"
+@pytest.mark.parametrize("name, change, message, command", [
+    ("scaled.txt", scale_time(1e6),
+     r"scaled\.txt: signal 'ex' is high for 5e\+06 us in on-phase 1, not 5 us within 20 ns",
+     ["lock", "--vdd", "1.2", "--diff", "0", "--conversions", "3"]),
+    ("millivolts.txt", scale_signals(1000),
+     r"millivolts\.txt: signal 'ex' spans 0 V to 1200 V, more than 25 % of --vdd 1\.2 V outside the rails",
+     ["offset", "--vdd", "1.2", "--conversions", "3"]),
+])
+def test_rescaled_file_fails(tmp_path, capsys, name, change, message, command):
+    path = rewrite(three_conversions(tmp_path, name), change)
     with pytest.raises(pulses.PulseError, match=message):
         pulses.lock(path, VDD, diff=0, conversions=3)
     with pytest.raises(pulses.PulseError, match=message):
         pulses.offset(path, VDD, conversions=3)
     with pytest.raises(pulses.PulseError, match=message):
         pulses.power(path, VDD, conversions=3, first=1, last=2)
-    cli_fails(["lock", str(path), "--vdd", "1.2", "--diff", "0", "--conversions", "3"], message, capsys)
+    cli_fails([command[0], str(path)] + command[1:], message, capsys)
 
 
 @pytest.mark.parametrize("excess, passes", [(19 * NS, True), (-19 * NS, True), (21 * NS, False), (-21 * NS, False)])
@@ -377,18 +384,6 @@ def test_on_time_tolerance(tmp_path, excess, passes):
     else:
         with pytest.raises(pulses.PulseError, match=r"ton\.txt: signal 'ex' is high for .* in on-phase 1"):
             pulses.lock(path, VDD, diff=0, conversions=3)
-
-
-def test_millivolt_file_fails(tmp_path, capsys):
-    path = rewrite(three_conversions(tmp_path, "millivolts.txt"), scale_signals(1000))
-    message = r"millivolts\.txt: signal 'ex' spans 0 V to 1200 V, more than 25 % of --vdd 1\.2 V outside the rails"
-    with pytest.raises(pulses.PulseError, match=message):
-        pulses.lock(path, VDD, diff=0, conversions=3)
-    with pytest.raises(pulses.PulseError, match=message):
-        pulses.offset(path, VDD, conversions=3)
-    with pytest.raises(pulses.PulseError, match=message):
-        pulses.power(path, VDD, conversions=3, first=1, last=2)
-    cli_fails(["offset", str(path), "--vdd", "1.2", "--conversions", "3"], message, capsys)
 
 
 @pytest.mark.parametrize("vdd, factor", [(1200.0, 1), (VDD, 1e-3)])
