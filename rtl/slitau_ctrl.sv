@@ -1,9 +1,10 @@
 // Range logic for the Slitau front end. It divides clk by 1000 into the
-// excitation exc and counts every synchronised pulse in a 500-cycle window
-// that trails the on-phase. During the off-phase a sequential divider gives
-// the next ladder code, which aims at 80 % fill, halves after a clip and
-// holds inside a dead band. Every enable restarts the search at code 1 after
-// one full off-phase.
+// excitation exc and measures each synchronised pulse as the longest run of
+// high samples in a 500-cycle window that trails the on-phase. During the
+// off-phase a sequential divider gives the next ladder code, which aims at
+// 80 % fill, halves after a clip and holds inside a dead band of exactly
+// 0.625 codes. Every enable, and every change of diff, restarts the search at
+// code 1 after one full off-phase.
 
 module slitau_ctrl (
     input  logic       clk,
@@ -31,19 +32,33 @@ module slitau_ctrl (
   localparam logic [5:0] CodeMin = 6'd2;
   localparam logic [5:0] CodeMax = 6'd63;
   localparam logic [17:0] DeadBand = 18'd5;
+  localparam logic [8:0] LockCount = 9'd300;
 
-  // Reset release
+  // Reset release and mode
   // en is folded into the asynchronous clear, so a host may stop clk while
-  // en is low and still restart from code 1 after a full off-phase.
+  // en is low and still restart from code 1 after a full off-phase. A change
+  // of the synchronised diff pulls the release chain low for one cycle, which
+  // clears the controller as en low does, so no conversion mixes two modes.
   logic clear_n;
   logic [1:0] release_sync;
+  logic [1:0] diff_sync;
+  logic mode_diff;
+  logic mode_change;
   logic run_n;
 
   assign clear_n = rst_n & en;
+  assign mode_change = diff_sync[1] ^ mode_diff;
 
   always_ff @(posedge clk or negedge clear_n) begin
-    if (!clear_n) release_sync <= 2'b00;
-    else release_sync <= {release_sync[0], 1'b1};
+    if (!clear_n) begin
+      release_sync <= 2'b00;
+      diff_sync    <= 2'b00;
+      mode_diff    <= 1'b0;
+    end else begin
+      release_sync <= mode_change ? 2'b00 : {release_sync[0], 1'b1};
+      diff_sync    <= {diff_sync[0], diff};
+      mode_diff    <= diff_sync[1];
+    end
   end
 
   assign run_n = release_sync[1];
@@ -61,19 +76,16 @@ module slitau_ctrl (
     end
   end
 
-  // Input synchronisers
+  // Pulse synchronisers
   logic [2:0] pwm_meta, pwm_sync;
-  logic [1:0] diff_sync;
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
-      pwm_meta  <= '0;
-      pwm_sync  <= '0;
-      diff_sync <= '0;
+      pwm_meta <= '0;
+      pwm_sync <= '0;
     end else begin
-      pwm_meta  <= {pwm_diff, pwm_b, pwm_a};
-      pwm_sync  <= pwm_meta;
-      diff_sync <= {diff_sync[0], diff};
+      pwm_meta <= {pwm_diff, pwm_b, pwm_a};
+      pwm_sync <= pwm_meta;
     end
   end
 
@@ -98,44 +110,52 @@ module slitau_ctrl (
   assign window_last  = exc_delay[1] & ~exc_delay[0];
 
   // Pulse counters, index 0 = a, 1 = b, 2 = diff
+  // width holds the longest run of high samples so far, so a glitch before or
+  // after the pulse is not counted. A run still high at the window's end that
+  // is at least as long as every earlier run is a clip.
   logic [8:0] width[3];
-  logic [2:0] running, finished;
+  logic [8:0] run[3];
+  logic [8:0] run_next[3];
   logic [1:0] clipped;
+
+  always_comb begin
+    for (int i = 0; i < 3; i++) begin
+      if (!pwm_sync[i]) run_next[i] = '0;
+      else if (run[i] == CountMax) run_next[i] = CountMax;
+      else run_next[i] = run[i] + 9'd1;
+    end
+  end
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
-      for (int i = 0; i < 3; i++) width[i] <= '0;
-      running  <= '0;
-      finished <= '0;
-      clipped  <= '0;
+      for (int i = 0; i < 3; i++) begin
+        width[i] <= '0;
+        run[i]   <= '0;
+      end
+      clipped <= '0;
     end else if (window_clear) begin
-      for (int i = 0; i < 3; i++) width[i] <= '0;
-      running  <= '0;
-      finished <= '0;
-      clipped  <= '0;
+      for (int i = 0; i < 3; i++) begin
+        width[i] <= '0;
+        run[i]   <= '0;
+      end
+      clipped <= '0;
     end else if (window) begin
       for (int i = 0; i < 3; i++) begin
-        if (!finished[i]) begin
-          if (pwm_sync[i]) begin
-            running[i] <= 1'b1;
-            if (width[i] != CountMax) width[i] <= width[i] + 9'd1;
-          end else if (running[i]) begin
-            finished[i] <= 1'b1;
-          end
-        end
+        run[i] <= run_next[i];
+        if (run_next[i] > width[i]) width[i] <= run_next[i];
       end
-      if (window_last) clipped <= pwm_sync[1:0] & ~finished[1:0];
+      if (window_last) begin
+        for (int i = 0; i < 2; i++) clipped[i] <= pwm_sync[i] && (run_next[i] >= width[i]);
+      end
     end
   end
 
   // Divider operands
-  logic       mode_diff;
   logic [8:0] larger_count;
   logic [5:0] operand_code[2];
   logic [8:0] operand_count[2];
   logic       operand_clip[2];
 
-  assign mode_diff = diff_sync[1];
   assign larger_count = (width[0] > width[1]) ? width[0] : width[1];
 
   always_comb begin
@@ -199,18 +219,25 @@ module slitau_ctrl (
   end
 
   // Code update rule
+  // The band test needs the remainder: with the quotient 5 eighths below the
+  // code, a non-zero remainder puts the exact target inside the band.
+  function automatic logic inside_band(input logic [5:0] code, input logic [17:0] q,
+                                       input logic [8:0] r);
+    logic [17:0] scaled;
+    scaled = {9'd0, code, 3'b000};
+    if (q >= scaled) inside_band = (q - scaled) < DeadBand;
+    else inside_band = ((scaled - q) < DeadBand) || (((scaled - q) == DeadBand) && (r != 9'd0));
+  endfunction
+
   function automatic logic [5:0] update(input logic [5:0] code, input logic [17:0] q,
-                                        input logic clip);
-    logic [17:0] scaled, error;
+                                        input logic hold, input logic clip);
     logic [15:0] rounded;
     logic [5:0] moved;
     if (clip) begin
       update = (code[5:1] == 5'd0) ? 6'd1 : {1'b0, code[5:1]};
     end else begin
-      scaled  = {9'd0, code, 3'b000};
-      error   = (q >= scaled) ? q - scaled : scaled - q;
       rounded = 16'((q + 18'd4) >> 3);
-      if (error < DeadBand) moved = code;
+      if (hold) moved = code;
       else if (rounded > 16'(CodeMax)) moved = CodeMax;
       else moved = rounded[5:0];
       update = (moved < CodeMin) ? CodeMin : moved;
@@ -218,14 +245,17 @@ module slitau_ctrl (
   endfunction
 
   logic [5:0] new_code[2];
+  logic in_band[2];
+  logic branch_locked[2];
   logic new_locked;
 
   always_comb begin
-    for (int i = 0; i < 2; i++) new_code[i] = update(operand_code[i], quotient[i], operand_clip[i]);
-    if (mode_diff) new_locked = (new_code[0] == code_a) && !operand_clip[0];
-    else
-      new_locked = (new_code[0] == code_a) && (new_code[1] == code_b) &&
-                   !operand_clip[0] && !operand_clip[1];
+    for (int i = 0; i < 2; i++) begin
+      in_band[i] = inside_band(operand_code[i], quotient[i], remainder[i]);
+      new_code[i] = update(operand_code[i], quotient[i], in_band[i], operand_clip[i]);
+      branch_locked[i] = in_band[i] && !operand_clip[i] && (operand_count[i] >= LockCount);
+    end
+    new_locked = mode_diff ? branch_locked[0] : (branch_locked[0] && branch_locked[1]);
   end
 
   // Results and codes
