@@ -120,3 +120,35 @@ pex: layout
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core.gds doc/slitau_core_layout.png
+
+# Behavioural model at typ, slow and fast, its lock trajectories beside the transistor lock
+# runs of make corners where those exist
+.PHONY: model
+model: layout venv
+	$(SIGNOFF) sim signoff/slitau.toml model --corner typ,slow,fast -j 3 --out build/model
+	$(PYTHON) -m slitau.model trajectories build/model/spec/model/typ build/model/spec/model/slow \
+		build/model/spec/model/fast --lock-runs build/corners/spec/lock
+
+# Range logic through the kit's stock OpenROAD flow, outside signoff, with a picture
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+	$(KLAYOUT_PYTHON) flow/render_png.py build/flow/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds build/flow/slitau_ctrl_routed.png
+
+# Datasheet from fresh sign-off runs of both configurations
+# The run is named before anything is drawn, since the new plots make the tree differ from HEAD.
+SIGNOFF_RUN := build/signoff/slitau
+CORE_RUN := build/signoff/slitau_core
+
+.PHONY: datasheet
+datasheet: cosim layout venv
+	@mkdir -p build/datasheet doc/plots
+	@echo "$(RUN_SOURCE), make datasheet" > build/datasheet/source.txt
+	$(SIGNOFF) run signoff/slitau.toml
+	$(SIGNOFF) run signoff/slitau_core.toml
+	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core.gds doc/slitau_core_layout.png
+	$(KLAYOUT_PYTHON) flow/render_png.py $(SIGNOFF_RUN)/spec/flow/typ/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds doc/plots/slitau_ctrl_routed.png
+	$(PYTHON) -m slitau.datasheet --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) \
+		--limits signoff/slitau.limits.toml --core-limits signoff/slitau_core.limits.toml \
+		--template doc/datasheet.in.md --out doc/datasheet.md --plots doc/plots \
+		--source "$$(cat build/datasheet/source.txt)"

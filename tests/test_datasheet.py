@@ -1,0 +1,123 @@
+import pathlib
+
+import pytest
+
+from slitau import datasheet
+from slitau.datasheet import DatasheetError, Row, Value
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def row(low=None, high=None, name="r"):
+    return Row(name, name, "bench.figure", "", low, high, ("typ", "slow", "fast"), False, "")
+
+
+# Worst figure of a row
+@pytest.mark.parametrize("order", [(1.0, 4.0), (4.0, 1.0)])
+def test_worst_of_a_maximum_is_the_largest(order):
+    values = [Value("r", "typ", number) for number in order]
+    assert datasheet.worst(row(high=5), values).value == 4.0
+
+
+@pytest.mark.parametrize("order", [(-0.5, 2.0), (2.0, -0.5)])
+def test_worst_of_a_minimum_is_the_smallest(order):
+    values = [Value("r", "typ", number) for number in order]
+    assert datasheet.worst(row(low=0), values).value == -0.5
+
+
+@pytest.mark.parametrize("order", [(-1.28, 1.23), (1.23, -1.28)])
+def test_worst_of_a_band_is_the_nearer_edge(order):
+    values = [Value("r", "typ", number) for number in order]
+    assert datasheet.worst(row(low=-3, high=3), values).value == -1.28
+
+
+@pytest.mark.parametrize("order", [(-1.2, 1.3), (1.3, -1.2)])
+def test_worst_of_a_band_takes_the_upper_edge_too(order):
+    values = [Value("r", "slow", number) for number in order]
+    assert datasheet.worst(row(low=-3, high=3), values).value == 1.3
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.worst(row(high=1), [])
+
+
+# Values file
+def test_values_by_corner():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    offsets = [value for value in values if value.row == "offset"]
+    assert [value.corner for value in offsets] == ["typ", "typ", "slow", "slow"]
+    settle = [value for value in values if value.row == "settle"]
+    cell = datasheet.corner_cell(row(high=5, name="settle"), settle, "typ")
+    assert cell == "4 (csense=2p diff=0)"
+
+
+def test_corner_free_value_fills_every_corner():
+    values = [value for value in datasheet.read_values(CASES / "datasheet_values.csv")
+              if value.row == "core_area"]
+    for corner in datasheet.CORNERS:
+        assert datasheet.corner_cell(row(name="core_area"), values, corner) == "3827.3"
+
+
+def test_missing_corner_says_so():
+    values = [Value("powerdown", "typ", 3.3)]
+    assert datasheet.corner_cell(row(high=200), values, "slow") == "no figure"
+
+
+@pytest.mark.parametrize("name", ["datasheet_values_garbled.csv", "datasheet_values_nan.csv",
+                                  "datasheet_values_short.csv", "no_such_file.csv"])
+def test_damaged_values_fail(name):
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(CASES / name)
+
+
+# Statuses
+def test_statuses_include_stretch_rows():
+    statuses = datasheet.read_statuses(CASES / "datasheet_report.json")
+    assert statuses == {"settle": "pass", "rtl_bench": "fail", "settle_3": "missed",
+                        "noise": "not measured"}
+
+
+def test_report_without_spec_fails(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"checks": {}}')
+    with pytest.raises(DatasheetError):
+        datasheet.read_statuses(report)
+
+
+# Bench logs
+def test_linearity_points_and_fit():
+    points, (slope, intercept) = datasheet.read_linearity(CASES / "datasheet_linearity.log")
+    assert points == [(2.0, 0.4, False), (10.0, 1.2, True), (30.0, 3.2, True)]
+    assert slope == pytest.approx(0.1)
+    assert intercept == pytest.approx(0.2)
+
+
+def test_linearity_without_fit_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.read_linearity(CASES / "datasheet_linearity_no_fit.log")
+
+
+def test_trajectory():
+    assert datasheet.read_trajectory(CASES / "datasheet_lock.log") == [
+        (1, 1, 7.2), (2, 11, 67.6), (3, 13, 79.6)]
+
+
+def test_trajectory_with_a_gap_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.read_trajectory(CASES / "datasheet_lock_gap.log")
+
+
+def test_figure_missing_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.read_figure(CASES / "datasheet_lock.log", "offset_pct")
+    assert datasheet.read_figure(CASES / "datasheet_lock.log", "settle_conversions") == 2
+
+
+# Template
+def test_template_marker_left_over_fails(tmp_path):
+    template = tmp_path / "sheet.md"
+    template.write_text("@ROWS@ and @AREA@\n")
+    with pytest.raises(DatasheetError):
+        datasheet.render(template, {"ROWS": "x"})
+    assert datasheet.render(template, {"ROWS": "x", "AREA": "1"}) == "x and 1\n"

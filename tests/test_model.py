@@ -1,0 +1,398 @@
+"""Known-answer tests for the behavioural model, its update rule and its readers."""
+
+import dataclasses
+import math
+import os
+import pathlib
+import shutil
+
+import pytest
+
+from slitau import model
+
+CASES = pathlib.Path(__file__).parent / "cases"
+UNIT = 23e3
+UNITS = (32, 16, 8, 4, 2, 1)
+
+
+def ideal(trip_frac=0.65, unit=UNIT, **changes):
+    """Bare ladder to an ideal comparator: no switch, buffer, own or ladder capacitance, no delay."""
+    params = model.Parameters(
+        vdd_v=1.2,
+        segment_ohm=tuple(units * unit for units in UNITS),
+        switch_on_ohm=0.0,
+        buffer_out_ohm=0.0,
+        own_cap_f=0.0,
+        ladder_cap_f=(0.0,) * 6,
+        open_cap_f=(0.0,) * 6,
+        closed_cap_f=(0.0,) * 6,
+        trip_frac=trip_frac,
+        delay_s=0.0,
+    )
+    return dataclasses.replace(params, **changes)
+
+
+def typical():
+    """Figures of the same size as the typical corner's characterisation."""
+    return model.Parameters(
+        vdd_v=1.2,
+        segment_ohm=tuple(units * UNIT for units in UNITS),
+        switch_on_ohm=628.0,
+        buffer_out_ohm=308.0,
+        own_cap_f=132e-15,
+        ladder_cap_f=(71e-15, 115e-15, 62e-15, 35e-15, 22e-15, 15e-15),
+        open_cap_f=(143e-15, 33e-15, 33e-15, 33e-15, 32e-15, 32e-15),
+        closed_cap_f=(150e-15, 46e-15, 46e-15, 47e-15, 46e-15, 45e-15),
+        trip_frac=0.6495,
+        delay_s=23.5e-9,
+    )
+
+
+# Pulse width
+
+@pytest.mark.parametrize("trip_frac", [0.3, 0.65, 0.72])
+@pytest.mark.parametrize("code", [1, 13, 32, 63])
+def test_ideal_rc_gives_the_charging_time_to_the_trip(trip_frac, code):
+    expected = code * UNIT * 12e-12 * math.log(1 / (1 - trip_frac))
+    assert model.pulse_s(ideal(trip_frac), code, 10e-12, c_par=2e-12) == pytest.approx(expected, rel=1e-12)
+
+
+def test_ideal_rc_known_value():
+    # 13 units of 23 kOhm into 12 pF to 65 % of the supply: 299 kOhm * 12 pF * ln(1/0.35)
+    assert model.pulse_s(ideal(), 13, 10e-12) == pytest.approx(3.76677e-6, rel=1e-5)
+
+
+def test_delay_adds_once():
+    base = model.pulse_s(ideal(), 13, 10e-12)
+    assert model.pulse_s(ideal(delay_s=20e-9), 13, 10e-12) - base == pytest.approx(20e-9, rel=1e-9)
+
+
+def test_closed_switch_sits_in_parallel_with_its_segment():
+    # code 62 closes only the 1-unit switch at the ex end
+    params = ideal(switch_on_ohm=1e3)
+    expected_ohm = 62 * UNIT + UNIT * 1e3 / (UNIT + 1e3)
+    assert model.series_ohm(params, 62) == pytest.approx(expected_ohm, rel=1e-12)
+    assert model.switches_ohm(params, 62) == pytest.approx(UNIT * 1e3 / (UNIT + 1e3), rel=1e-12)
+    assert model.ladder_ohm(params, 62) == pytest.approx(62 * UNIT, rel=1e-12)
+
+
+def test_buffer_resistance_carries_both_branches():
+    params = ideal(buffer_out_ohm=500.0)
+    log = math.log(1 / 0.35)
+    alone = 13 * UNIT * 12e-12 * log
+    # the other branch's 12 pF also passes the buffer's 500 Ohm
+    expected = alone + 500.0 * 24e-12 * log
+    assert model.pulse_s(params, 13, 10e-12) == pytest.approx(expected, rel=1e-12)
+    lighter = model.pulse_s(params, 13, 10e-12, c_other=0.0)
+    assert lighter == pytest.approx(alone + 500.0 * 14e-12 * log, rel=1e-12)
+
+
+def test_ladder_capacitance_counts_by_its_share_of_the_resistance():
+    log = math.log(1 / 0.35)
+    at_sense = ideal(ladder_cap_f=(1e-12, 0, 0, 0, 0, 0))
+    assert model.pulse_s(at_sense, 63, 10e-12) == pytest.approx(63 * UNIT * 13e-12 * log, rel=1e-12)
+    # t5 sits one unit from ex, so 1 pF there counts as 1/63 pF
+    near_ex = ideal(ladder_cap_f=(0, 0, 0, 0, 0, 1e-12))
+    assert model.pulse_s(near_ex, 63, 10e-12) == pytest.approx(63 * UNIT * (12e-12 + 1e-12 / 63) * log, rel=1e-12)
+
+
+def test_own_capacitance_adds_to_the_node():
+    log = math.log(1 / 0.35)
+    params = ideal(own_cap_f=0.5e-12)
+    assert model.pulse_s(params, 20, 10e-12) == pytest.approx(20 * UNIT * 12.5e-12 * log, rel=1e-12)
+
+
+def test_closed_switch_capacitance_counts_only_while_closed():
+    params = ideal(open_cap_f=(0, 10e-15, 10e-15, 10e-15, 10e-15, 10e-15),
+                   closed_cap_f=(100e-15, 30e-15, 30e-15, 30e-15, 30e-15, 30e-15))
+    open_all = model.node_cap_f(params, 63)
+    assert open_all == pytest.approx([0, 10e-15, 10e-15, 10e-15, 10e-15, 10e-15])
+    # code 31 closes switch 0 only: the sense node gets its step, t1 half of its own
+    closed_first = model.node_cap_f(params, 31)
+    assert closed_first == pytest.approx([100e-15, 20e-15, 10e-15, 10e-15, 10e-15, 10e-15])
+
+
+def test_typical_lock_pulse_fills_near_eighty_percent():
+    rows, _ = model.trajectory(typical(), 10e-12)
+    assert rows[-1].code == 13
+    assert 0.75 < rows[-1].fill < 0.85
+
+
+@pytest.mark.parametrize("bad", [-1, 64, 13.0, True, None])
+def test_code_outside_the_ladder_raises(bad):
+    with pytest.raises(model.ModelError):
+        model.pulse_s(ideal(), bad, 10e-12)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1e-12, float("inf")])
+def test_bad_sensor_raises(bad):
+    with pytest.raises(model.ModelError):
+        model.pulse_s(ideal(), 13, bad)
+
+
+# Count
+
+@pytest.mark.parametrize("width, phase, expected", [
+    (3.981e-6, 0.0, (399, False)),
+    (3.981e-6, 0.5, (398, False)),
+    (4.0e-6, 0.0, (400, False)),
+    (4.0e-6, 0.25, (400, False)),
+    (4.985e-6, 0.0, (499, False)),
+    (4.995e-6, 0.0, (500, True)),
+    (6.0e-6, 0.0, (500, True)),
+    (5e-9, 0.0, (1, False)),
+    (5e-9, 0.6, (0, False)),
+    (0.0, 0.0, (0, False)),
+])
+def test_samples_high(width, phase, expected):
+    assert model.samples_high(width, phase) == expected
+
+
+def test_whole_periods_count_exactly():
+    for periods in range(0, 501):
+        assert model.samples_high(periods * 10e-9) == (periods, periods == 500)
+
+
+@pytest.mark.parametrize("phase", [-0.1, 1.0, float("nan")])
+def test_phase_outside_one_period_raises(phase):
+    with pytest.raises(model.ModelError):
+        model.samples_high(4e-6, phase)
+
+
+def test_count_follows_the_pulse():
+    params = ideal(delay_s=0.0)
+    width = model.pulse_s(params, 13, 10e-12)
+    assert model.count(params, 13, 10e-12) == (math.ceil(width / 10e-9), False)
+    assert model.count(params, 63, 10e-12) == (500, True)
+
+
+# Update rule
+
+@pytest.mark.parametrize("code, count, new, inside", [
+    (12, 421, 12, True),    # target 11.4014, 0.599 below: holds
+    (9, 375, 9, True),      # target 9.6 exactly, 0.600 above: holds
+    (4, 471, 4, True),      # target 3.397, 0.603 below: holds
+    (5, 354, 6, False),     # target 5.650, 0.650 above: moves up
+    (12, 423, 11, False),   # target 11.348, 0.652 below: moves down
+    (4, 346, 4, True),      # target 4.624, 0.624 above: holds
+    (8, 371, 9, False),     # target 8.625, 0.625 above: moves up
+    (15, 384, 16, False),   # target 15.625 exactly: moves up
+    (4, 474, 4, True),      # target 3.3755, 0.6245 below: holds
+    (12, 422, 11, False),   # target 11.3744, 0.6256 below: moves down
+])
+def test_dead_band_is_exact_in_both_directions(code, count, new, inside):
+    assert model.update(code, count, False) == (new, inside, inside and count >= 300)
+
+
+def test_code_12_count_421_holds_and_locks():
+    assert model.update(12, 421, False) == (12, True, True)
+
+
+@pytest.mark.parametrize("code, halved", [(40, 20), (63, 31), (3, 1), (2, 1), (1, 1)])
+def test_clip_halves_never_below_one(code, halved):
+    assert model.update(code, 500, True) == (halved, False, False)
+
+
+def test_count_zero_is_taken_as_one():
+    assert model.update(5, 0, False) == model.update(5, 1, False)
+    assert model.update(5, 0, False)[0] == 63
+
+
+def test_codes_stay_inside_two_to_sixty_three():
+    for code in range(1, 64):
+        for count in range(0, 501):
+            new, _, _ = model.update(code, count, False)
+            assert 2 <= new <= 63, (code, count, new)
+    assert model.update(1, 400, False)[0] == 2
+    assert model.update(40, 1, False)[0] == 63
+
+
+def test_lock_needs_three_hundred_counts():
+    # code 1 holds at either count (targets 1.338 and 1.333), and only 300 counts lock
+    assert model.update(1, 299, False) == (2, True, False)
+    assert model.update(1, 300, False) == (2, True, True)
+
+
+# Trajectories
+
+@pytest.mark.parametrize("c_sense", [2e-12, 10e-12, 50e-12])
+def test_typical_parameters_lock_within_five_conversions(c_sense):
+    rows, settle = model.trajectory(typical(), c_sense)
+    assert len(rows) == 10
+    assert rows[0].code == 1
+    assert settle <= 5
+    assert rows[-1].locked
+    assert 0.6 <= rows[-1].fill < 1.0
+
+
+def test_settle_counts_the_last_changing_conversion():
+    rows, settle = model.trajectory(typical(), 10e-12)
+    assert [row.code for row in rows[:3]] == [1, 11, 13]
+    assert settle == 2
+
+
+def test_settle_is_99_when_the_last_pulse_fails_the_lock_judge():
+    # a 2 pF sensor with the ladder at a tenth of its value stops at code 63 with a short pulse
+    params = dataclasses.replace(typical(), segment_ohm=tuple(units * 2.3e3 for units in UNITS))
+    rows, settle = model.trajectory(params, 2e-12)
+    assert rows[-1].code == 63
+    assert settle == model.NOT_LOCKED
+
+
+def test_differential_takes_the_larger_count_in_either_order():
+    rows_ab, settle_ab = model.trajectory(typical(), 10e-12, diff=True, c_sense_b=12e-12)
+    rows_ba, settle_ba = model.trajectory(typical(), 12e-12, diff=True, c_sense_b=10e-12)
+    alone, _ = model.trajectory(typical(), 12e-12, c_sense_b=10e-12)
+    assert [row.code for row in rows_ab] == [row.code for row in rows_ba] == [row.code for row in alone]
+    assert [row.count for row in rows_ab] == [row.count for row in rows_ba]
+    assert settle_ab == settle_ba
+
+
+def test_differential_clip_on_either_branch_holds_the_shared_code():
+    # with 200 kOhm units, 50 pF clips already at code 1 while 2 pF does not
+    params = dataclasses.replace(typical(), segment_ohm=tuple(units * 200e3 for units in UNITS))
+    for c_a, c_b in ((2e-12, 50e-12), (50e-12, 2e-12)):
+        rows, settle = model.trajectory(params, c_a, diff=True, c_sense_b=c_b, conversions=3)
+        assert [row.code for row in rows] == [1, 1, 1]
+        assert [row.count for row in rows] == [500, 500, 500]
+        assert settle == model.NOT_LOCKED
+    alone, _ = model.trajectory(params, 2e-12, c_sense_b=50e-12, conversions=3)
+    assert alone[1].code > 1
+
+
+# Parameters and characterisation outputs
+
+def test_parameters_refuse_nan():
+    with pytest.raises(model.ModelError, match="trip_frac"):
+        dataclasses.replace(typical(), trip_frac=float("nan"))
+    with pytest.raises(model.ModelError, match="own_cap_f"):
+        dataclasses.replace(typical(), own_cap_f=float("nan"))
+
+
+@pytest.mark.parametrize("changes", [
+    {"trip_frac": 1.0}, {"trip_frac": 0.0}, {"switch_on_ohm": -1.0}, {"delay_s": 6e-6},
+    {"segment_ohm": (1.0,) * 5}, {"segment_ohm": (0.0,) * 6}, {"ladder_cap_f": (0.0,) * 7},
+    {"vdd_v": 0.0}, {"buffer_out_ohm": "308"},
+])
+def test_parameters_refuse_out_of_range(changes):
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(typical(), **changes)
+
+
+def characterisation_folder(tmp_path, blocks, ramp):
+    shutil.copy(CASES / blocks, tmp_path / "model_blocks.log")
+    shutil.copy(CASES / ramp, tmp_path / "model_ramp.log")
+    return tmp_path
+
+
+def test_characterisation_logs_give_the_parameters(tmp_path):
+    folder = characterisation_folder(tmp_path, "model_blocks_typ.txt", "model_ramp_typ.txt")
+    params = model.read_characterisation(folder)
+    assert params.trip_frac == pytest.approx(0.649458)
+    assert params.delay_s == pytest.approx(23.536e-9)
+    assert params.own_cap_f == pytest.approx(132.464e-15)
+    assert params.unit_ohm == pytest.approx(23.0e3, rel=1e-4)
+    assert params.switch_on_ohm == pytest.approx(628.3, rel=1e-4)
+    # the typical corner's bench printed tpw_model_ns = 3976.12 at code 13
+    assert model.pulse_s(params, 13, 10e-12) == pytest.approx(3976.12e-9, rel=1e-5)
+
+
+@pytest.mark.parametrize("blocks, ramp, message", [
+    ("model_blocks_no_trip.txt", "model_ramp_typ.txt", "figures missing: trip_v, trip_frac"),
+    ("model_blocks_typ.txt", "model_ramp_nan.txt", "own_cap_f' is not finite"),
+    ("model_blocks_typ.txt", "model_ramp_garbled.txt", "delay_s' is not a number"),
+    ("model_blocks_typ.txt", "model_ramp_failed_measure.txt", "failed!"),
+    ("model_blocks_typ.txt", "model_ramp_timestep.txt", "Timestep too small"),
+])
+def test_damaged_characterisation_raises(tmp_path, blocks, ramp, message):
+    folder = characterisation_folder(tmp_path, blocks, ramp)
+    with pytest.raises(model.ModelError, match=message):
+        model.read_characterisation(folder)
+
+
+def test_missing_characterisation_log_raises(tmp_path):
+    shutil.copy(CASES / "model_blocks_typ.txt", tmp_path / "model_blocks.log")
+    with pytest.raises(OSError):
+        model.read_characterisation(tmp_path)
+
+
+def test_figure_printed_twice_raises(tmp_path):
+    text = (CASES / "model_ramp_typ.txt").read_text()
+    path = tmp_path / "twice.log"
+    path.write_text(text + "figure delay_s = 2.4E-08\n")
+    with pytest.raises(model.ModelError, match="printed twice"):
+        model.read_figures(path, model.RAMP_FIGURES)
+
+
+def test_template_needs_every_value():
+    with pytest.raises(model.ModelError, match="TRIP_V"):
+        model.fill_template("Vbias top 0 @TRIP_V@\n", {}, "deck")
+    assert model.fill_template("V @A@ @A@ @B@", {"A": 1, "B": "x"}, "deck") == "V 1 1 x"
+
+
+# Lock runs of the transistors
+
+def test_lock_run_reader():
+    codes, fills, settle = model.read_lock_run(CASES / "model_lock_post_typ_2p.txt")
+    assert codes == [1, 31, 37, 39, 38, 38, 38, 38, 38, 38]
+    assert fills[0] == pytest.approx(2.7)
+    assert fills[3] == pytest.approx(81.3)
+    assert settle == 4
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_lock_post_order.txt", "out of order"),
+    ("model_lock_post_no_settle.txt", "0 settle_conversions lines"),
+    ("model_lock_post_garbled.txt", "unreadable conversion line"),
+])
+def test_damaged_lock_run_raises(case, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.read_lock_run(CASES / case)
+
+
+# Corner header
+
+def test_corner_header_matches_signoff_slow():
+    expected = (CASES / "model_header_slow.txt").read_text().replace("@PDK_ROOT@", os.environ["PDK_ROOT"])
+    assert model.corner_header("slow") == expected
+
+
+def test_corner_header_typ_and_fast():
+    typ = model.corner_header("typ")
+    assert "cornerMOSlv.lib mos_tt\n" in typ and "cornerRES.lib res_typ\n" in typ and "dio_tt\n" in typ
+    assert typ.endswith(".option seed=1 klu\n.temp 27\n.param vdd=1.2\n")
+    fast = model.corner_header("fast")
+    assert "cornerCAP.lib cap_bcs\n" in fast and fast.endswith(".temp 85\n.param vdd=1.32\n")
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(model.ModelError, match="corner 'absent' found 0 times"):
+        model.corner_header("absent")
+
+
+# Bench read-outs
+
+def test_ramp_check_reads_the_deck_code(tmp_path):
+    folder = characterisation_folder(tmp_path, "model_blocks_typ.txt", "model_ramp_typ.txt")
+    params = model.read_characterisation(folder)
+    code, deck, predicted = model.ramp_check(folder, params)
+    assert code == 13
+    assert deck == pytest.approx(3.95191e-6)
+    assert predicted == pytest.approx(deck, rel=2e-3)
+
+
+def test_trajectories_beside_lock_runs(tmp_path):
+    folder = tmp_path / "runs" / "typ"
+    folder.mkdir(parents=True)
+    characterisation_folder(folder, "model_blocks_typ.txt", "model_ramp_typ.txt")
+    lock = tmp_path / "lock" / "typ_csense_2p_diff_0.0"
+    lock.mkdir(parents=True)
+    shutil.copy(CASES / "model_lock_post_typ_2p.txt", lock / "post.log")
+    lines = model.trajectories([folder], tmp_path / "lock")
+    assert lines[0].startswith("== typ: model from")
+    assert lines[1] == ("   2p model      : codes 1 25 37 39 39 39 39 39 39 39 "
+                        "fill 3.1 53.8 76.6 80.9 80.9 80.9 80.9 80.9 80.9 80.9 % settle 3")
+    assert lines[2].startswith("   2p transistors: codes 1 31 37 39 38 38 38 38 38 38 fill 2.7 67.1")
+    assert lines[2].endswith("% settle 4")
+    assert lines[4].startswith(" 3.3p transistors: no run at ")
+    assert len(lines) == 11
