@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Python environment of the extractor, its tests and the sign-off post commands
 VENV := $(CURDIR)/build/venv
-PYTHON_PACKAGES := numpy pytest
+PYTHON_PACKAGES := numpy pytest matplotlib cocotb==2.1.0
 HOST_PATH := $(subst $(VENV)/bin:,,$(PATH))
 export PATH := $(VENV)/bin:$(HOST_PATH)
 

@@ -53,8 +53,8 @@ Faults found in the plan
      - The count window is delayed by the synchroniser depth, a pulse still high at its end is
        a clip and halves the code. The lock judge rejects a final pulse within 50 ns of the
        on-time's end.
-     - Rows settle (50 pF); pytest case for a clipped final pulse. The logic bench case for a
-       clip is not built yet.
+     - Rows settle (50 pF); pytest case for a clipped final pulse; logic bench cases clip and
+       sensor_step.
    * - 6
      - 60 s of CPU per whole-circuit run is doubtful with about 180 PSP instances, and an
        analog clock would force 300,000 time points.
@@ -103,14 +103,14 @@ Cases from the second reading
      - High
      - en low resets the controller asynchronously (codes, counters, exc), and the reset is
        released through the clk synchroniser.
-     - Logic bench case with clk stopped (not built yet, on the pending list).
+     - Logic bench case clock_stopped_enable.
    * - 11
      - The ports did not say whether the code seen at valid produced the count, so a host
        could pair a count with the next code and read a capacitance 11 % low.
      - Medium
      - count, sign and locked update with valid, and code_a and code_b hold the conversion's
        code until the cycle after valid.
-     - Logic bench case for the pairing (not built yet, on the pending list).
+     - The logic bench's pairing monitor, which checks every valid in every case.
 
 Review of the first landing
 ---------------------------
@@ -119,8 +119,8 @@ The first complete landing was run from a clean clone (CI, ``make typ``, the loc
 further sensors and at crossings of the specification's ranges, the range logic in its own
 Icarus testbench, and the pulse extractor on damaged files), and a reviewer read the plan's
 changes. Every row was met on the schematic at every corner. The cases below broke or came
-close. The four range-logic cases, gathered in case 19, are mended together with the logic
-bench, which is not built yet, and stay on the pending list.
+close. The four range-logic cases (19 to 22) were mended together with the logic bench, which
+holds a case for each.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +189,34 @@ bench, which is not built yet, and stay on the pending list.
      - None needed.
      - ``make crossings`` (slow_bcs_hot).
    * - 19
-     - Range logic: the dead band is 0.5 on downward moves, an open sensor reads as locked, only
-       the first pulse in the window is counted, and diff is read twice in one conversion.
+     - Range logic: the dead band is 0.5, not 0.625, on downward moves, because the quotient is
+       truncated before the band test. At code 12 with count 421 (target 11.401) the code moves
+       to 11. On the extracted core a 2 pF sensor at typ stepped from 39 to 38 and missed the
+       stretch row settle_3.
      - High
-     - Not mended yet. They come with the logic bench.
-     - Pending list (range_logic_repairs).
+     - The band test takes the divider's remainder where the quotient sits exactly five eighths
+       below the code, so the band is 0.625 in both directions.
+     - Logic bench case dead_band_edges (0.6 holds, 0.65 moves, up and down, and code 12 with
+       count 421); row settle_3 at typ.
+   * - 20
+     - Range logic: an open sensor reads as locked. With no pulse the code goes to 63 and stays,
+       and locked is 1. The parasitic node alone counts about 340 at code 63 at typ, so a floor of
+       300 counts would not mend it alone.
+     - High
+     - locked needs the target inside the dead band before any clamp, no clip and a count of at
+       least 300 (60 % fill).
+     - Logic bench cases open_sensor (typ, slow, fast), shorted_sensor and lock_floor.
+   * - 21
+     - Range logic: only the first pulse in the window is counted. A one-sample glitch before the
+       real pulse gives count 1, code 63 and locked, and hides a clip.
+     - High
+     - The count is the longest run of high samples in the window, and a run still high at the
+       window's end that is at least as long as every earlier run is a clip.
+     - Logic bench cases glitches (one and two samples before and after, a late pulse) and clip.
+   * - 22
+     - Range logic: diff is read when a conversion starts and again when its division ends, so a
+       change between the two mixes the modes.
+     - Medium
+     - A change of the synchronised diff clears the controller as en low does, and the search
+       restarts at code 1 after a full off-phase.
+     - Logic bench cases diff_change (inside an on-phase and inside the division).
