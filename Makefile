@@ -122,12 +122,14 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core.gds doc/slitau_core_layout.png
 
 # Behavioural model at typ, slow and fast, its lock trajectories beside the transistor lock
-# runs of make corners where those exist
+# runs where those exist: make corners, then the last signoff run, then make crossings.
+# Each transistor line names its run folder, which may hold an older design.
 .PHONY: model
 model: layout venv
 	$(SIGNOFF) sim signoff/slitau.toml model --corner typ,slow,fast -j 3 --out build/model
 	$(PYTHON) -m slitau.model trajectories build/model/spec/model/typ build/model/spec/model/slow \
-		build/model/spec/model/fast --lock-runs build/corners/spec/lock
+		build/model/spec/model/fast --lock-runs build/corners/spec/lock \
+		--lock-runs build/signoff/slitau/spec/lock --lock-runs build/crossings/lock/spec/lock
 
 # Range logic through the kit's stock OpenROAD flow, outside signoff, with a picture
 .PHONY: flow
@@ -146,9 +148,12 @@ datasheet: cosim layout venv
 	@echo "$(RUN_SOURCE), make datasheet" > build/datasheet/source.txt
 	$(SIGNOFF) run signoff/slitau.toml
 	$(SIGNOFF) run signoff/slitau_core.toml
+	$(SIGNOFF) sim signoff/slitau.toml model --corner slow,fast -j 2 --out build/datasheet/model
 	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core.gds doc/slitau_core_layout.png
-	$(KLAYOUT_PYTHON) flow/render_png.py $(SIGNOFF_RUN)/spec/flow/typ/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds doc/plots/slitau_ctrl_routed.png
+	$(KLAYOUT_PYTHON) flow/render_png.py --size 600 \
+		$(SIGNOFF_RUN)/spec/flow/typ/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds doc/plots/slitau_ctrl_routed.png
 	$(PYTHON) -m slitau.datasheet --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) \
 		--limits signoff/slitau.limits.toml --core-limits signoff/slitau_core.limits.toml \
 		--template doc/datasheet.in.md --out doc/datasheet.md --plots doc/plots \
-		--source "$$(cat build/datasheet/source.txt)"
+		--source "$$(cat build/datasheet/source.txt)" --extra-run build/datasheet/model \
+		--extra-source "the model bench at slow and fast (signoff sim) in the same make datasheet run"

@@ -209,31 +209,36 @@ def format_value(value):
     return f"{value:.3g}"
 
 
-def corner_cell(row, values, corner):
+def corner_cell(row, values, corner, extra=()):
+    """The worst figure at a corner; a corner that the row doesn't set shows a figure of extra, marked †."""
+    marker = ""
     if corner not in row.corners:
-        return "not set"
+        values, marker = extra, " †"
     here = [value for value in values if value.corner == corner]
     if not here and values and all(value.corner not in CORNERS for value in values):
         here = values
     if not here:
-        return "no figure"
+        return "—" if marker else "no figure"
     chosen = worst(row, here)
     place = chosen.where[len(corner):].strip(" ,") if chosen.corner == corner else ""
-    text = format_value(chosen.value)
+    text = format_value(chosen.value) + marker
     return f"{text} ({place})" if place and len(here) > 1 else text
 
 
-def row_table(configurations, source):
+def row_table(configurations, source, extra_source=None):
     lines = [
         "| Row | Limit | Unit | typ | slow | fast | Status | From |",
         "|---|---|---|---|---|---|---|---|",
     ]
+    fewer = []
     for configuration in configurations:
         values = configuration["values"]
+        extra = configuration.get("extra", [])
         statuses = configuration["statuses"]
         for row in configuration["rows"]:
             mine = [value for value in values if value.row == row.name]
-            cells = [corner_cell(row, mine, corner) for corner in CORNERS]
+            theirs = [value for value in extra if value.row == row.name]
+            cells = [corner_cell(row, mine, corner, theirs) for corner in CORNERS]
             status = statuses.get(row.name, "not run")
             if row.stretch:
                 status = f"stretch, {status}"
@@ -242,10 +247,16 @@ def row_table(configurations, source):
                 + " | ".join(cells)
                 + f" | {status} | {configuration['sources'][row.name]} |"
             )
+            if set(CORNERS) - set(row.corners) and row.reason:
+                fewer.append(f"- `{row.name}` at {', '.join(row.corners)} only: {row.reason}.")
     lines.append("")
-    lines.append(f"Run: {source}. A cell shows the worst figure at that corner and, where the row")
-    lines.append("has several points there, the point. \"not set\" marks a corner that the specification")
-    lines.append("does not set for the row.")
+    lines.append(f"Run: {source}. A cell shows the worst figure at that corner and, where the row has")
+    lines.append("several points there, the point. A dash marks a corner that the specification does not")
+    lines.append("set for the row, for the reason listed below.")
+    if extra_source:
+        lines.append(f"A figure marked † comes from {extra_source} and gates nothing.")
+    lines.append("")
+    lines.extend(fewer)
     return "\n".join(lines)
 
 
@@ -439,6 +450,8 @@ def parse_arguments(argv):
     parser.add_argument("--out", required=True)
     parser.add_argument("--plots", required=True, help="folder of the PNG files")
     parser.add_argument("--source", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--extra-run", help="signoff sim folder with figures at corners that rows don't set")
+    parser.add_argument("--extra-source", help="that run, as the datasheet names it")
     return parser.parse_args(argv)
 
 
@@ -450,6 +463,8 @@ def main(argv=None):
     try:
         models = configuration("slitau", arguments.limits, run)
         core = configuration("slitau_core", arguments.core_limits, core_run)
+        if arguments.extra_run:
+            models["extra"] = read_values(pathlib.Path(arguments.extra_run) / "spec" / "values.csv")
         flow_log = run / "spec" / "flow" / "typ" / "command.log"
         logic_area = read_figure(flow_log, "logic_area_um2")
         cell_count = read_figure(flow_log, "cell_count")
@@ -463,7 +478,7 @@ def main(argv=None):
         plot_offset(spec, plots / "offset_samples.png", arguments.source)
         plot_sensitivity(spec, plots / "sensitivity_error.png", arguments.source)
         text = render(arguments.template, {
-            "ROWS": row_table([models, core], arguments.source),
+            "ROWS": row_table([models, core], arguments.source, arguments.extra_source),
             "CORE_AREA": format_value(core_values[0].value),
             "LOGIC_AREA": format_value(logic_area),
             "CELL_COUNT": str(int(cell_count)),

@@ -738,7 +738,19 @@ def read_lock_run(path):
     return codes, fills, settles[0]
 
 
+def find_lock_run(lock_runs, corner, name):
+    """The first lock run of this corner and sensor in single mode, as signoff sim or run names it."""
+    for folder in lock_runs:
+        for mode in ("diff_0.0", "diff_0"):
+            post = pathlib.Path(folder) / f"{corner}_csense_{name}_{mode}" / "post.log"
+            if post.is_file():
+                return post
+    return None
+
+
 def trajectories(folders, lock_runs):
+    if isinstance(lock_runs, (str, pathlib.Path)):
+        lock_runs = [lock_runs]
     lines = []
     for folder in folders:
         folder = pathlib.Path(folder)
@@ -749,13 +761,13 @@ def trajectories(folders, lock_runs):
             name = sensor_name(c_sense)
             rows, settle = trajectory(params, c_sense)
             lines.append(trajectory_line(f"{name:>5} model      ", rows, settle))
-            post = pathlib.Path(lock_runs) / f"{corner}_csense_{name}_diff_0.0" / "post.log"
-            if post.is_file():
+            post = find_lock_run(lock_runs, corner, name)
+            if post is not None:
                 codes, fills, settled = read_lock_run(post)
                 lines.append(f"{name:>5} transistors: codes {' '.join(map(str, codes))} fill "
-                             f"{' '.join(f'{fill:.1f}' for fill in fills)} % settle {settled}")
+                             f"{' '.join(f'{fill:.1f}' for fill in fills)} % settle {settled} ({post.parent})")
             else:
-                lines.append(f"{name:>5} transistors: no run at {post}")
+                lines.append(f"{name:>5} transistors: no run in {', '.join(map(str, lock_runs))}")
     return lines
 
 
@@ -765,7 +777,8 @@ def parse_arguments(argv):
     kinds.add_parser("bench", help="signoff command bench: reads SIGNOFF_HEADER, _NETLIST, _DIR, _VDD")
     command = kinds.add_parser("trajectories", help="model trajectories of model-bench run folders")
     command.add_argument("folders", nargs="+")
-    command.add_argument("--lock-runs", default="build/corners/spec/lock")
+    command.add_argument("--lock-runs", action="append",
+                         help="folder of lock runs, searched in the order given")
     return parser.parse_args(argv)
 
 
@@ -775,7 +788,7 @@ def main(argv=None):
         if arguments.kind == "bench":
             lines = bench(os.environ)
         else:
-            lines = trajectories(arguments.folders, arguments.lock_runs)
+            lines = trajectories(arguments.folders, arguments.lock_runs or ["build/corners/spec/lock"])
     except (ModelError, OSError) as error:
         print(f"slitau.model {arguments.kind}: error: {error}", file=sys.stderr)
         return 1

@@ -64,6 +64,26 @@ def test_missing_corner_says_so():
     assert datasheet.corner_cell(row(high=200), values, "slow") == "no figure"
 
 
+def typ_only(low=None, high=None):
+    return Row("m", "m", "model.figure", "", low, high, ("typ",), False, "typ only")
+
+
+def test_corner_not_set_takes_the_extra_figure_marked():
+    mine = [Value("m", "typ", -0.14)]
+    extra = [Value("m", "slow", 0.53), Value("m", "typ", 9.0)]
+    assert datasheet.corner_cell(typ_only(-2, 2), mine, "typ", extra) == "-0.14"
+    assert datasheet.corner_cell(typ_only(-2, 2), mine, "slow", extra) == "0.53 †"
+    assert datasheet.corner_cell(typ_only(-2, 2), mine, "fast", extra) == "—"
+
+
+def test_table_lists_the_reason_for_fewer_corners():
+    configuration = {"rows": [typ_only(-2, 2)], "values": [Value("m", "typ", -0.14)],
+                     "statuses": {"m": "pass"}, "sources": {"m": "model"}}
+    table = datasheet.row_table([configuration], "run 1")
+    assert "| -0.14 | — | — | pass | model |" in table
+    assert "- `m` at typ only: typ only." in table
+
+
 @pytest.mark.parametrize("name", ["datasheet_values_garbled.csv", "datasheet_values_nan.csv",
                                   "datasheet_values_short.csv", "no_such_file.csv"])
 def test_damaged_values_fail(name):

@@ -393,6 +393,17 @@ def test_trajectories_beside_lock_runs(tmp_path):
     assert lines[1] == ("   2p model      : codes 1 25 37 39 39 39 39 39 39 39 "
                         "fill 3.1 53.8 76.6 80.9 80.9 80.9 80.9 80.9 80.9 80.9 % settle 3")
     assert lines[2].startswith("   2p transistors: codes 1 31 37 39 38 38 38 38 38 38 fill 2.7 67.1")
-    assert lines[2].endswith("% settle 4")
-    assert lines[4].startswith(" 3.3p transistors: no run at ")
+    assert lines[2].endswith(f"% settle 4 ({lock})")
+    assert lines[4] == f" 3.3p transistors: no run in {tmp_path / 'lock'}"
     assert len(lines) == 11
+
+
+def test_trajectories_take_the_first_folder_that_has_the_run(tmp_path):
+    folder = tmp_path / "runs" / "typ"
+    folder.mkdir(parents=True)
+    characterisation_folder(folder, "model_blocks_typ.txt", "model_ramp_typ.txt")
+    later = tmp_path / "later" / "typ_csense_2p_diff_0"
+    later.mkdir(parents=True)
+    shutil.copy(CASES / "model_lock_post_typ_2p.txt", later / "post.log")
+    lines = model.trajectories([folder], [tmp_path / "empty", tmp_path / "later"])
+    assert lines[2].endswith(f"% settle 4 ({later})")

@@ -49,52 +49,65 @@ analog/slitau_afe.spice, holds the excitation buffer, both ladders and the core.
 | clk | in | 1 | 100 MHz counter clock |
 | rst_n | in | 1 | asynchronous reset, active low |
 | en | in | 1 | enable; low resets the logic at once, release passes a two-flop synchroniser |
-| diff | in | 1 | 0 for two single channels, 1 for differential |
+| diff | in | 1 | 0 for two single channels, 1 for differential; a change restarts the search as en low does |
 | pwm_a, pwm_b, pwm_diff | in | 1 each | pulses from the XORs |
 | exc | out | 1 | excitation, 500 clock periods high and 500 low, low while en is low |
 | code_a, code_b | out | 6 each | ladder codes; each holds the code of a conversion until the cycle after its valid |
 | count_a, count_b, count_diff | out | 9 each | pulse widths in clock periods |
 | sign | out | 1 | 1 when branch A trips last (C_A > C_B) |
 | valid | out | 1 | one-cycle strobe; counts, sign and locked change with it |
-| locked | out | 1 | the conversion left the code unchanged and did not clip |
+| locked | out | 1 | the target lay inside the dead band before any clamp, the pulse did not clip, and it counted at least 300 (60 % fill); in single mode both branches |
 
-Codes start at 1 after every enable. After each conversion the code moves to
-round(code·400/count) when that differs from the code by at least 0.625, and every updated code
-is clamped to 2..63. A pulse still high at the end of its count window is a clip and halves the
-code (never below 1).
+Codes start at 1 after every enable. A pulse's count is the longest run of high samples in its
+500-sample window, so a glitch before or after the pulse changes nothing, and a run still high at
+the window's end (and at least as long as any earlier one) is a clip. After each conversion the
+code moves to round(code·400/count) when the exact target differs from the code by at least
+0.625 in either direction, and every updated code is clamped to 2..63. A clip halves the code
+(never below 1). An open sensor (2 pF of parasitic alone) can lock inside the range at some
+corners, so a host compares the code with its sensor's expected range.
 
 ## Results
 
-The rows below come from the CI run of commit ac0b9fe, that is `bash .ci/run` in a fresh clone
-with an empty HOME, which took 795 s on 8 cores. A second CI run, on commit ff11eac, which
-changed only documents and the pending list, gave the same figures in 794 s. Its `signoff run signoff/slitau.toml` ran every
-bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V,
-85 C, res and cap bcs) and ended SIGNOFF OPEN, with only the rows of parts not built yet failing.
-`signoff run signoff/slitau_core.toml` ended SIGNOFF PASS: DRC and LVS of the drawn core, the
-sensitivity row on its extraction at every corner, and the planted layout fault caught.
+The rows below come from `make datasheet` in a fresh clone of commit 07543a4 with an empty HOME.
+Its `signoff run signoff/slitau.toml` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught the three
+planted faults of that configuration, and ended SIGNOFF PASS. `signoff run
+signoff/slitau_core.toml` ended SIGNOFF PASS as well: DRC and LVS of the drawn core, the
+sensitivity row on its extraction at every corner, and the planted layout fault caught. The
+datasheet, doc/datasheet.md, holds every row at every corner from the same run, with its plots.
 
 Every whole-circuit figure comes from the extracted core (capacitance only) with the excitation
 buffer, the ladders and the analog top as schematics that carry estimated wire loads. signoff
 labels these figures "schematic" because those blocks stay schematic. To check that a run used
 the extraction, look at the cells.spice of any run folder, for example
 build/signoff/slitau/spec/lock/typ_csense_10p_diff_0/cells.spice, whose second line reads
-"slitau_core, extracted by Magic". The earlier schematic figures are those of commit 71772d5.
+"slitau_core, extracted by Magic".
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typ: settle_conversions, 2/10/50 pF, single and differential | ≤ 5 | 4 | | | extracted | met |
-| settle: settle_conversions, same cases | ≤ 5 | 4 | 3 | 2 | extracted | met |
-| settle_3 (stretch) | ≤ 3 | 4 | 3 | 2 | extracted | missed at typ, 2 pF |
+| function_typ: settle_conversions, 2/10/50 pF, single and differential | ≤ 5 | 3 | | | extracted | met |
+| settle: settle_conversions, same cases | ≤ 5 | 3 | 3 | 2 | extracted | met |
+| settle_3 (stretch) | ≤ 3 | 3 | 3 | 2 | extracted | met |
 | linearity: deviation from the best-fit line, % of T_on | ≤ 1 | 0.034 | 0.045 | 0.024 | extracted | met |
 | offset: 10 pF pair, 3σ of 30 mismatch samples, % | ±3 | −1.28 / +1.23 | −1.30 / +1.20 | | extracted | met |
-| sensitivity (models configuration): worst of four ΔC, % | ±3 | −0.41 | −0.54 | −0.36 | extracted | met |
+| sensitivity (models configuration): worst of four ΔC, % | ±3 | −0.41 | −0.55 | −0.36 | extracted | met |
 | sensitivity (analog configuration): worst of four ΔC, % | ±3 | −0.42 | −0.55 | −0.36 | extracted | met |
 | power: analog supply, 50 pF on both branches, µW | ≤ 40 | 12.6 | | | extracted | met |
 | powerdown: analog supply current with en low, nA | ≤ 200 | 3.3 | 0.36 | 94.8 | extracted | met |
 | off_phase_pulse (project row): longest pwm pulse outside the on-phases, ns | ≤ 10 | 1.57 | 2.53 | 1.19 | extracted | met |
+| model_agreement: model T_pw at 10 pF against one transistor conversion, % | ±2 | −0.14 | (+0.53) | (+0.05) | model and extracted | met |
+| noise (stretch): input-referred at 10 pF, fF, estimate | ≤ 5 | 1.58 | (1.44) | (2.10) | model | met |
+| rtl_bench: failures of the logic bench, 24 cases | 0 | 0 | | | RTL in Icarus, model | met |
+| rtl_reset: outputs unknown after reset | 0 | 0 | | | RTL in Icarus | met |
+| flow_routed: router violations | 0 | 0 | | | routed logic | met |
+| flow setup slack at slow / fast, ns | ≥ 0 | | 4.37 | 4.74 | routed logic | met |
+| flow hold slack at slow / fast, ns | ≥ 0 | | 0.288 | 0.122 | routed logic | met |
 | core_area (stretch): bounding box of slitau_core, µm² | | 3827 | | | layout | printed |
-| model_agreement, noise | | | | | | not built yet |
-| rtl_bench, rtl_reset, flow_* | | | | | | not built yet |
+
+Figures in parentheses are printed at corners that the specification doesn't set for the row, by
+`signoff sim signoff/slitau.toml model --corner slow,fast` in the same make datasheet run. The
+flow rows sit at typ in the table of signoff, because the flow times its slow and fast Liberty
+corners inside one run.
 
 The core is 61.8 µm × 62.0 µm. Branch B is the mirror image of branch A, and the first-stage
 devices of both comparators sit side by side at the axis in one orientation with dummies at the
@@ -103,19 +116,32 @@ row ends. The picture is generated by layout/render_png.py (`make layout-png`) f
 
 ![slitau_core layout](doc/slitau_core_layout.png)
 
+The range logic, routed at 100 MHz by the flow, holds 1841 cells with 27,904 µm² of standard
+cells (fillers not counted) on a die of 329.5 µm square at 30 % utilisation. Synthesis alone
+gives 1,806 cells, 214 of them flip-flops. Most of the logic is the two 18-bit dividers and the
+code update. The setup slack at slow is set by the 5 ns bound on the asynchronous inputs; the
+worst path between registers has 5.98 ns. One flow run took 3 min 43 s of wall time and 360 s of
+CPU with two threads (measured by `/usr/bin/time` around flow/run.sh).
+
 Lock in single mode, same run (final code and the fill of the last of ten conversions):
 
 | Sensor | typ | slow | fast |
 |---|---|---|---|
-| 2 pF | code 38, 79.0 % | code 34, 80.9 % | code 48, 79.7 % |
+| 2 pF | code 39, 81.3 % | code 34, 80.9 % | code 48, 79.7 % |
 | 10 pF | code 13, 79.6 % | code 11, 77.9 % | code 16, 77.7 % |
 | 50 pF | code 3, 79.6 % | code 2, 63.6 % | code 4, 84.9 % |
 
-The 2 pF sensor at typ reaches code 39 (81.3 %) at conversion 4 and then steps to 38 (79.0 %).
-Its target at code 39 is 38.4, inside the 0.625 dead band, so it should have held. This is the
-range logic's known fault on downward moves (its dead band is 0.5 there), which is on the
-pending list with the logic bench. It costs the stretch row settle_3 at typ, and settle still
-holds at 4 of 5 conversions. On the schematic the same sensor stayed at 39.
+The 2 pF sensor at typ now holds code 39 from conversion 3. Before the range-logic repairs it
+stepped to 38 at conversion 5, because the dead band was 0.5 on downward moves
+(doc/notes/range-logic-repairs.md).
+
+The model (`make model`) gives the same final codes as these transistor runs for 2, 10 and 50 pF
+at all three corners. Its first pulse at code 1 is longer than the transistors' (153.8 against
+137 ns for 2 pF at typ), because t_d is taken on the 10 pF lock ramp and R_on at mid-rail, so
+the second code of a small sensor differs (25 against 31 at typ) while the lock code is the
+same. Its parameters at typ are R_unit 23.0 kΩ, R_on 628 Ω, R_out 308 Ω, α 0.6495 and t_d
+23.5 ns, with 132 fF of the core's own sense node and 387 fF of Elmore share from the ladder at
+code 13.
 
 Block figures, from `signoff sim signoff/slitau.toml core_comp comp --corner typ,slow,fast`
 on commit ac0b9fe (no row judges them; the budgets are the architecture's block table). The
@@ -132,13 +158,16 @@ block, which has no wire loads since the core was drawn.
 | comparator peak first-stage current, schematic, µA | 3.06 | 1.47 | 4.64 | ≤ 5 at fast |
 
 The crossings of the supply and temperature ranges, with every block budget, are in
-doc/crossings.md, and `make corners` and `make mc` in doc/corners.md. Misses of block budgets
-(comparator fixed delay, open ladder-switch leakage at fast, ladder capacitance with its tap
-wires) stand in signoff/pending with their figures.
+doc/crossings.md, and `make corners` and `make mc` in doc/corners.md. Those runs were made on
+commits b01a7f5 and cbace0b, before the range-logic repairs, so their lock codes and settle
+figures predate them. Misses of block budgets (comparator fixed delay, open ladder-switch
+leakage at fast, ladder capacitance with its tap wires) stand in signoff/pending with their
+figures.
 
 One whole-circuit lock run on the extracted core (slow, 50 pF, single mode, 103 µs) took 44.2 s
 of CPU on one thread (ngspice 45, num_threads = 1, run alone with `/usr/bin/time` around
-`signoff sim`).
+`signoff sim`). The model bench costs about 25 s of ngspice CPU at one corner and the logic bench
+about 60 s, 40 s of it for the block simulations of three corners.
 
 Design failures met on the way, with their causes and fixes, are in doc/notes/. The reviews of
 the plan and of the first landing are in doc/design_review.rst.
@@ -146,17 +175,18 @@ the plan and of the first landing are in doc/design_review.rst.
 ## Release
 
 A release needs `signoff run --release` to end SIGNOFF PASS on both configurations,
-signoff/slitau.toml and signoff/slitau_core.toml. What stands in its way is the pending list:
-the model and its agreement row, the logic bench, the reset test, the OpenROAD flow, the range
-logic's repairs, the model-moving circuit fault and the logic fault, and `make model` and
-`make datasheet`.
+signoff/slitau.toml and signoff/slitau_core.toml. Every row of both is met now. What still
+stands in the way is the pending list, which holds three block budgets of the architecture that
+no row judges: the comparator's fixed delay at slow, the open ladder switch's leakage at fast,
+and the ladder's capacitance with its tap-wire estimates. `signoff run --release` has not been
+run.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make typ` | builds the range logic for d_cosim and the layout, then runs the whole front end at typ for 2, 10 and 50 pF, printing T_pw, fill and code for each conversion |
-| `make test` | sets up build/venv (NumPy and pytest from PyPI) and runs the pytest cases of the pulse extractor and the crossing table |
+| `make test` | sets up build/venv (NumPy, pytest, Matplotlib and cocotb 2.1.0 from PyPI) and runs the pytest cases |
 | `make check` | builds everything from source, runs `make test`, then `signoff run` on each configuration in signoff/ |
 | `make layout` | draws slitau_core with layout/slitau_core.tcl into build/layout (.mag and GDS) |
 | `make pex` | extracts the drawn core (`signoff extract`) into build/extracted |
@@ -164,6 +194,9 @@ logic's repairs, the model-moving circuit fault and the logic fault, and `make m
 | `make corners` | `make typ` at typ, slow and fast (doc/corners.md) |
 | `make mc` | the offset bench's 30 fixed-seed mismatch samples at typ and slow, each sample's offset and the 3σ figure (doc/corners.md) |
 | `make crossings` | block benches, lock (2 to 50 pF) and powerdown at the crossings of the supply and temperature ranges, outside CI (doc/crossings.md) |
+| `make model` | the model bench at typ, slow and fast, then the model's lock trajectories for 2, 3.3, 10, 22 and 50 pF beside the transistor lock runs that exist in build/ |
+| `make flow` | the OpenROAD flow of slitau_ctrl into build/flow, with a picture of the routed block |
+| `make datasheet` | both `signoff run`s, then doc/datasheet.md and its plots in doc/plots from those runs |
 
 `.ci/run` installs what these use and calls `make check`. Every make target puts build/venv
 first on PATH, so the sign-off post commands use its Python. Running `signoff` by hand needs
@@ -176,7 +209,11 @@ The project needs these tools on the path:
   is on the pending list in signoff/pending.
 - ngspice 45 with XSPICE d_cosim and `ngspice vlnggen`, and Verilator, for the range logic in
   the whole-circuit benches.
-- Magic and KLayout for the drawn core, and $PYTHON_EXE with the klayout module for its picture.
+- Icarus Verilog 13 (iverilog, vvp) for the logic bench and the reset test.
+- OpenROAD-flow-scripts under $FLOW_HOME with its ihp-sg13g2 platform, and openroad and yosys on
+  the path, for the flow.
+- Magic and KLayout for the drawn core, and $PYTHON_EXE with the klayout module for the layout
+  pictures.
 - The IHP SG13G2 kit under $PDK_ROOT (sg13_lv devices, rhigh, sg13g2_stdcell, Magic tech files).
 - Python 3.11 with its venv module (Debian's python3-venv), and PyPI on the first run.
 - GNU make and patch.
@@ -193,6 +230,10 @@ The project needs these tools on the path:
 | powerdown | benches/powerdown.sp | idd_na from a transient with en low |
 | core_comp | benches/core_comp.sp | trip point and fixed delay of both comparators inside the core |
 | comp, xor, exbuf, reset, ladder_sw, ladder | benches/*.sp | block figures against the architecture's budgets |
+| model | `python3 -m slitau.model bench`, decks in benches/model/ | the model's parameters, its trajectories, tpw_error_pct against one transistor conversion at 10 pF, noise_ff |
+| rtl | `python3 -m slitau.rtl_bench`, cases in benches/rtl/ | failures of the cocotb logic bench around the model, in Icarus |
+| rtl_reset | `python3 -m slitau.rtl_reset`, benches/rtl/reset_tb.sv | unknown_outputs after reset, in Icarus |
+| flow | `bash flow/run.sh` | route_violations, setup and hold slack at slow and fast, logic_area_um2, cell_count |
 
 The whole-circuit benches run slitau_ctrl in ngspice through d_cosim (benches/logic.inc), with
 a 100 MHz event-domain clock, kit sg13g2_buf_1 drivers on a logic supply of their own, and the
@@ -207,9 +248,50 @@ given VDD, or a conversion count other than the bench's.
 The block benches are not run by `signoff run`, because no row names them. They run in
 `make crossings` and with `signoff sim`.
 
+### Model
+
+slitau/model.py computes T_pw = (R_ladder + R_switches + R_out)·C_node·ln(1/(1−α)) + t_d, with
+C_node the sensor, the 2 pF parasitic, the core's own sense node and an Elmore share of the ladder
+and switch capacitances, and it counts the pulse in 10 ns samples and updates the code in the
+same integer arithmetic as the range logic, so it runs whole lock trajectories. Its model bench
+takes every parameter from block simulations at the corner (benches/model/blocks.sp and
+ramp.sp), through the netlists that signoff gives it, so the core is its extraction. It then
+simulates one conversion of the analog top at 10 pF at the model's lock code and prints the
+model's error against it. The noise figure is an estimate: a .noise run of the comparator's first
+stage and the ladder at the trip bias gives the input noise voltage, which the ramp slope turns
+into jitter and the model into femtofarads. The .noise deck selects the sparse solver after
+signoff's header, because ngspice refuses .noise under KLU. The model's c_own_ff (the core's sense
+node alone, about 130 fF) is not the sensitivity bench's c_own_ff (about 560 fF), which is taken
+from the ramp timing and so holds the ladder's share as well (the model's c_share_ff, about
+390 fF).
+
+### Logic bench and reset test
+
+The logic bench (benches/rtl/) runs slitau_ctrl in Icarus under cocotb. A front end in Python
+drives pwm_a, pwm_b and pwm_diff as the XORs would, with widths from the model at the code that
+the logic puts out, and a monitor checks every valid against the model: counts, the new codes
+and locked by the model's update rule, sign, and the pairing of codes with counts. The model's
+parameters for typ, slow and fast come from the same block simulations, run by the bench itself
+with each corner's models. The cases are listed in benches/rtl/cases.txt, and a case of our own
+that fails stays in and is listed in benches/rtl/known_misses.txt (none at present). The runner
+prints `failures = N` and fails on a missing or garbled results file, a case that did not run or
+an error of the bench itself. The reset test starts every input unknown, resets, and counts the
+output bits that are ever unknown over three conversions after the release.
+
+### Flow
+
+flow/run.sh runs the kit's stock OpenROAD-flow-scripts on slitau_ctrl at 100 MHz with the slow
+and fast Liberty corners, a 5 % derate (early 0.95, late 1.05) and a hold margin of 0.1 ns, to a
+routed and filled block. flow/figures.tcl then reads the routed database with one corner loaded
+at a time, extracts its parasitics, and prints the slacks and the router's violation count. The
+asynchronous inputs (pwm, diff, en, rst_n) each enter a synchroniser, so they are held to half a
+period and not checked for hold. The flow's own `make lvs` fails as installed and is not used.
+
 Planted faults, each a patch under tests/faults/ applied by signoff to a copy of the project:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | exbuf_rst_driver_gate: the rst driver's pull-down takes its gate from rsts | signoff/slitau.toml | row powerdown (about 0.1 to 0.27 mA with en low) |
 | switch_pmos_gate_on_gn: a ladder-switch PMOS gate drawn onto the gn track | signoff/slitau_core.toml | lvs |
+| afe_code_bit_order: code bits 0 and 1 of branch A swapped on the core's instance line in the analog top | signoff/slitau.toml | row model_agreement (the model's block characterisation doesn't see it) |
+| ctrl_sign_swapped: the sign register compares the counts the wrong way round | signoff/slitau.toml | row rtl_bench |
