@@ -68,7 +68,9 @@ corners, so a host compares the code with its sensor's expected range.
 
 ## Results
 
-The rows below come from `make datasheet` in a fresh clone of commit 07543a4 with an empty HOME.
+The rows below come from `make datasheet` in a fresh clone of commit 23e9b43 with an empty HOME,
+which made doc/datasheet.md and its plots. An earlier `make datasheet` on commit 07543a4, which
+differs only in the datasheet's layout and in documents, gave the same figures.
 Its `signoff run signoff/slitau.toml` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught the three
 planted faults of that configuration, and ended SIGNOFF PASS. `signoff run
@@ -135,7 +137,7 @@ The 2 pF sensor at typ now holds code 39 from conversion 3. Before the range-log
 stepped to 38 at conversion 5, because the dead band was 0.5 on downward moves
 (doc/notes/range-logic-repairs.md).
 
-The model (`make model`) gives the same final codes as these transistor runs for 2, 10 and 50 pF
+The model (`make model`, run in the same clone after the datasheet) gives the same final codes as these transistor runs for 2, 10 and 50 pF
 at all three corners. Its first pulse at code 1 is longer than the transistors' (153.8 against
 137 ns for 2 pF at typ), because t_d is taken on the 10 pF lock ramp and R_on at mid-rail, so
 the second code of a small sensor differs (25 against 31 at typ) while the lock code is the
