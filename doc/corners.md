@@ -26,8 +26,9 @@ of ten conversions.
 
 At typ a 2 pF sensor goes from code 1 to 31, 37 and 39 (81.3 %) and then steps down to 38
 (79.0 %). Its target at 39 is 38.4, inside the 0.625 dead band, so the step is the range logic's
-known fault on downward moves, whose band is 0.5. It is on the pending list with the logic
-bench. At slow a 50 pF sensor stays at code 2 with 63.6 % fill, because code 3 would clip near
+fault on downward moves of that commit, whose band was 0.5. With the repaired logic
+(doc/notes/range-logic-repairs.md) the same sensor holds code 39 from conversion 3 in the
+signoff run of commit 23e9b43 (README); `make corners` has not been run again since. At slow a 50 pF sensor stays at code 2 with 63.6 % fill, because code 3 would clip near
 95 %. The off-phase pulse after each ex fall stays between 1.2 and 2.5 ns (row off_phase_pulse,
 at most 10 ns).
 

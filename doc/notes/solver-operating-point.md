@@ -15,5 +15,5 @@ configurations) all 30 slow samples ran (`signoff sim` with a configuration that
 signoff/slitau.toml and set KLU: 3σ of −1.15 and +1.15 %), and so did the fast 50 pF run (code 4,
 84.9 %). A 10 pF lock run at typ gave the same code and a fill within 0.04 % of the SPARSE run.
 
-We did not find why SPARSE loses these points. KLU breaks .noise, so the model's noise runs
-will have to set the SPARSE solver for themselves.
+We did not find why SPARSE loses these points. ngspice refuses .noise under KLU, so the model's
+noise deck (benches/model/noise.sp) selects the sparse solver itself after the header.
