@@ -1,20 +1,22 @@
 * Slitau ladder switches, one branch: switch k shorts t_k to t_k+1 while s_k is low and en is high
 .subckt slitau_ladder_sw t0 t1 t2 t3 t4 t5 t6 s0 s1 s2 s3 s4 s5 en vdd vss
-* L 0.3u, since at ss the 0.13u devices have the higher threshold; 6u/12u give 1.53 kOhm at
-* mid-rail at slow. An open switch's NMOS leaks only pA, because its source sits above vss, but its
-* PMOS leaks 4.5 nA at ff and 85 C when the upper tap is at ex and the lower one at 0.65*VDD.
-XMn0 t0 gn0 t1 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMp0 t0 gp0 t1 vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMn1 t1 gn1 t2 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMp1 t1 gp1 t2 vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMn2 t2 gn2 t3 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMp2 t2 gp2 t3 vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMn3 t3 gn3 t4 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMp3 t3 gp3 t4 vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMn4 t4 gn4 t5 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMp4 t4 gp4 t5 vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMn5 t5 gn5 t6 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMp5 t5 gp5 t6 vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* L 0.3u, since at ss the 0.13u devices have the higher threshold; 6u/12u in two fingers, as
+* drawn, give 1.77 kOhm at mid-rail at slow. The kit's model depends on the finger width, so the
+* finger count here must be the drawn one. An open switch's NMOS leaks only pA, because its
+* source sits above vss, but its PMOS leaks 4.5 nA at ff and 85 C when the upper tap is at ex and
+* the lower one at 0.65*VDD.
+XMn0 t0 gn0 t1 vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMp0 t0 gp0 t1 vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMn1 t1 gn1 t2 vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMp1 t1 gp1 t2 vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMn2 t2 gn2 t3 vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMp2 t2 gp2 t3 vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMn3 t3 gn3 t4 vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMp3 t3 gp3 t4 vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMn4 t4 gn4 t5 vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMp4 t4 gp4 t5 vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMn5 t5 gn5 t6 vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMp5 t5 gp5 t6 vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * Gate drivers, gn = NOR(s, enb) and gp its complement. In power-down every switch opens, because
 * a closed 6u NMOS draws about 9 nA of gate current at ff and 85 C. Minimum NMOS and 0.5u-long

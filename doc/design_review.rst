@@ -120,7 +120,8 @@ further sensors and at crossings of the specification's ranges, the range logic 
 Icarus testbench, and the pulse extractor on damaged files), and a reviewer read the plan's
 changes. Every row was met on the schematic at every corner. The cases below broke or came
 close. The four range-logic cases (19 to 22) were mended together with the logic bench, which
-holds a case for each.
+holds a case for each. Case 23 came from a study of the ladder switch's leakage
+(doc/notes/ladder-switch-leakage.md).
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +221,13 @@ holds a case for each.
      - A change of the synchronised diff clears the controller as en low does, and the search
        restarts at code 1 after a full off-phase.
      - Logic bench cases diff_change (inside an on-phase and inside the division).
+   * - 23
+     - The ladder-switch schematic wrote each transmission-gate device as one finger, while the
+       slice draws two and LVS merged them. The kit's model depends on the finger width, so the
+       schematic's block bench gave 1469 Ω at mid-rail at slow against 1765 Ω for the drawn
+       switch.
+     - Low
+     - The schematic writes the drawn two fingers, with their junction areas. No row moves,
+       because every whole-circuit bench simulates the extraction.
+     - LVS of the core; the model's switch resistance, measured on the extraction (1765 Ω at
+       slow), against the ladder_sw bench (1764.6 Ω).

@@ -57,7 +57,7 @@ set sizes(xor) {
     Mpd8 {nmos 0.4  0.13 1}
 }
 # One ladder switch with its driver. The switch pair is drawn in two fingers,
-# which LVS merges back into the schematic's single device.
+# as in the schematic.
 set sizes(slice) {
     Mn  {nmos 6    0.3  2}
     Mp  {pmos 12   0.3  2}

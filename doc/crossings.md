@@ -131,6 +131,13 @@ ladder drop lies across it. The NMOS is off hard there, as the block's own comme
 the lower tap at ground, as at the start of each on-phase, an open switch passes 89 to 100 nA
 at the two fast crossings (NMOS at Vgs = 0). The block was not changed.
 
+The ladder_sw figures above come from the block file as it was then, with each switch device in
+one finger. The slice draws two, and the kit's model depends on the finger width, so the block
+file now writes two fingers. With them the ladder_sw bench prints 1765 Ω at slow and 4.74 nA at
+fast (`signoff sim signoff/slitau.toml ladder_sw --corner typ,slow,fast`, working tree on top of
+commit 351a7b4). The crossings have not been run again. Every lock and powerdown run above used
+the extracted core, whose switches were always drawn in two fingers.
+
 The ladder measures 321.2 fF against 320 fF with its five 8 fF tap wires included. The rhigh
 segments alone account for about 281 fF. The figure does not depend on the corner.
 
