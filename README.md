@@ -70,7 +70,10 @@ corners, so a host compares the code with its sensor's expected range.
 
 The rows below come from `make datasheet` in a fresh clone of commit 23e9b43 with an empty HOME,
 which made doc/datasheet.md and its plots. An earlier `make datasheet` on commit 07543a4, which
-differs only in the datasheet's layout and in documents, gave the same figures.
+differs only in the datasheet's layout and in documents, gave the same figures. So did the CI
+run of commit 9de6f5a (`bash .ci/run` in a fresh clone with an empty HOME, 986 s on 8 cores),
+which also ends SIGNOFF PASS on both configurations, after the ladder-switch schematic took the
+drawn two fingers (doc/notes/ladder-switch-leakage.md).
 Its `signoff run signoff/slitau.toml` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught the three
 planted faults of that configuration, and ended SIGNOFF PASS. `signoff run
