@@ -135,7 +135,7 @@ model: layout venv
 .PHONY: flow
 flow:
 	bash flow/run.sh build/flow
-	$(KLAYOUT_PYTHON) flow/render_png.py build/flow/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds build/flow/slitau_ctrl_routed.png
+	$(KLAYOUT_PYTHON) layout/render_png.py build/flow/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds build/flow/slitau_ctrl_routed.png
 
 # Datasheet from fresh sign-off runs of both configurations
 # The run is named before anything is drawn, since the new plots make the tree differ from HEAD.
@@ -150,7 +150,7 @@ datasheet: cosim layout venv
 	$(SIGNOFF) run signoff/slitau_core.toml
 	$(SIGNOFF) sim signoff/slitau.toml model --corner slow,fast -j 2 --out build/datasheet/model
 	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core.gds doc/slitau_core_layout.png
-	$(KLAYOUT_PYTHON) flow/render_png.py --size 600 \
+	$(KLAYOUT_PYTHON) layout/render_png.py --size 600 \
 		$(SIGNOFF_RUN)/spec/flow/typ/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds doc/plots/slitau_ctrl_routed.png
 	$(PYTHON) -m slitau.datasheet --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) \
 		--limits signoff/slitau.limits.toml --core-limits signoff/slitau_core.limits.toml \
