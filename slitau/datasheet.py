@@ -321,9 +321,19 @@ def read_figure(path, name):
 
 
 # Plots
-def stamp(figure, text):
-    figure.text(0.01, 0.005, f"{GENERATED} from {text}", fontsize=6, color="0.4",
+def save(figure, out, source):
+    import matplotlib.pyplot as plt
+
+    figure.text(0.01, 0.005, f"{GENERATED} from {source}", fontsize=6, color="0.4",
                 ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def limit_lines(axis, bound):
+    axis.axhline(bound, color="r", lw=0.6)
+    axis.axhline(-bound, color="r", lw=0.6)
 
 
 def plot_linearity(spec, out, source):
@@ -344,12 +354,8 @@ def plot_linearity(spec, out, source):
     upper.legend()
     lower.set_ylabel("deviation (% of T_on)")
     lower.set_xlabel("sensor capacitance (pF), beside 2 pF of parasitic")
-    lower.axhline(1, color="r", lw=0.6)
-    lower.axhline(-1, color="r", lw=0.6)
-    stamp(figure, source)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
+    limit_lines(lower, 1)
+    save(figure, out, source)
 
 
 def plot_lock(spec, out, source):
@@ -367,10 +373,7 @@ def plot_lock(spec, out, source):
         axis.set_yticks([1, 2, 4, 8, 16, 32, 63], ["1", "2", "4", "8", "16", "32", "63"])
     axes[0].set_ylabel("code during the conversion")
     axes[0].legend()
-    stamp(figure, source)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
+    save(figure, out, source)
 
 
 def plot_offset(spec, out, source):
@@ -388,15 +391,11 @@ def plot_offset(spec, out, source):
         sigma = (sum((o - mean) ** 2 for o in offsets) / (len(offsets) - 1)) ** 0.5
         for bound in (mean - 3 * sigma, mean + 3 * sigma):
             axis.plot([position - 0.4, position + 0.4], [bound, bound], "k--", lw=0.6)
-    axis.axhline(3, color="r", lw=0.6)
-    axis.axhline(-3, color="r", lw=0.6)
+    limit_lines(axis, 3)
     axis.set_xticks([0, 1], ["typ", "slow"])
     axis.set_ylabel("offset (% of T_pw)")
     axis.set_title("Offset of a 10 pF pair, 30 mismatch samples (dashed: mean ± 3σ)", fontsize=10)
-    stamp(figure, source)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
+    save(figure, out, source)
 
 
 def plot_sensitivity(spec, out, source):
@@ -414,16 +413,12 @@ def plot_sensitivity(spec, out, source):
             raise DatasheetError(f"{spec / 'sensitivity'}: no runs at {corner}")
         points.sort()
         axis.plot([p[0] for p in points], [p[1] for p in points], "o-", ms=3, label=corner)
-    axis.axhline(3, color="r", lw=0.6)
-    axis.axhline(-3, color="r", lw=0.6)
+    limit_lines(axis, 3)
     axis.set_xlabel("ΔC = C_A − C_B (fF) about 10 pF")
     axis.set_ylabel("gain error (%)")
     axis.set_title("Differential sensitivity error")
     axis.legend()
-    stamp(figure, source)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
+    save(figure, out, source)
 
 
 # Document

@@ -381,13 +381,19 @@ def test_ramp_check_reads_the_deck_code(tmp_path):
     assert predicted == pytest.approx(deck, rel=2e-3)
 
 
-def test_trajectories_beside_lock_runs(tmp_path):
+def typ_model_and_lock_run(tmp_path, run):
+    """A typ model-bench folder, and the 2 pF transistor lock run at tmp_path / run."""
     folder = tmp_path / "runs" / "typ"
     folder.mkdir(parents=True)
     characterisation_folder(folder, "model_blocks_typ.txt", "model_ramp_typ.txt")
-    lock = tmp_path / "lock" / "typ_csense_2p_diff_0.0"
+    lock = tmp_path / run
     lock.mkdir(parents=True)
     shutil.copy(CASES / "model_lock_post_typ_2p.txt", lock / "post.log")
+    return folder, lock
+
+
+def test_trajectories_beside_lock_runs(tmp_path):
+    folder, lock = typ_model_and_lock_run(tmp_path, "lock/typ_csense_2p_diff_0.0")
     lines = model.trajectories([folder], tmp_path / "lock")
     assert lines[0].startswith("== typ: model from")
     assert lines[1] == ("   2p model      : codes 1 25 37 39 39 39 39 39 39 39 "
@@ -399,11 +405,6 @@ def test_trajectories_beside_lock_runs(tmp_path):
 
 
 def test_trajectories_take_the_first_folder_that_has_the_run(tmp_path):
-    folder = tmp_path / "runs" / "typ"
-    folder.mkdir(parents=True)
-    characterisation_folder(folder, "model_blocks_typ.txt", "model_ramp_typ.txt")
-    later = tmp_path / "later" / "typ_csense_2p_diff_0"
-    later.mkdir(parents=True)
-    shutil.copy(CASES / "model_lock_post_typ_2p.txt", later / "post.log")
+    folder, later = typ_model_and_lock_run(tmp_path, "later/typ_csense_2p_diff_0")
     lines = model.trajectories([folder], [tmp_path / "empty", tmp_path / "later"])
     assert lines[2].endswith(f"% settle 4 ({later})")

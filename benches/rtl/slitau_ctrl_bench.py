@@ -173,13 +173,26 @@ async def open_sensor(dut, corner):
     frontend.finish()
 
 
+async def running_at_10pf(dut, conversions):
+    """A 10 pF sensor at typ, after its first conversions."""
+    frontend = Frontend(dut, Sensors(parameters("typ"), 10 * PF))
+    await frontend.start()
+    await frontend.conversions_done(conversions)
+    return frontend
+
+
+async def check_restart(frontend, reported, conversions):
+    """After a clear: the first conversion at code 1, and locked again within the given number."""
+    results = await frontend.conversions_done(reported + conversions)
+    restart = results[reported:]
+    assert restart[0].after_clear and (restart[0].code_a, restart[0].code_b) == (1, 1)
+    assert restart[-1].locked == 1, code_trace(restart)
+
+
 @cocotb.test()
 async def shorted_sensor(dut):
     """A comparator that never trips: every pulse clips, the code halves to 1, never locked."""
-    sensors = Sensors(parameters("typ"), 10 * PF)
-    frontend = Frontend(dut, sensors)
-    await frontend.start()
-    await frontend.conversions_done(5)
+    frontend = await running_at_10pf(dut, 5)
     frontend.source = shorted
     results = (await frontend.conversions_done(13))[5:]
 
@@ -197,10 +210,7 @@ async def shorted_sensor(dut):
 @cocotb.test()
 async def clock_stopped_enable(dut):
     """en low, clk stopped, en high before clk restarts: code 1 after a full off-phase."""
-    sensors = Sensors(parameters("typ"), 10 * PF)
-    frontend = Frontend(dut, sensors)
-    await frontend.start()
-    await frontend.conversions_done(3)
+    frontend = await running_at_10pf(dut, 3)
     await ClockCycles(dut.clk, 200)
 
     frontend.clear()
@@ -219,20 +229,14 @@ async def clock_stopped_enable(dut):
     reported = len(frontend.reported())
     frontend.release()
     frontend.clock.start(start_high=False)
-    results = await frontend.conversions_done(reported + 3)
-    restart = results[reported:]
-    assert restart[0].after_clear and restart[0].code_a == 1 and restart[0].code_b == 1
-    assert restart[-1].locked == 1, code_trace(restart)
+    await check_restart(frontend, reported, 3)
     frontend.finish()
 
 
 @cocotb.test()
 async def enable_low_in_on_phase(dut):
     """en low in an on-phase: exc low at once, codes 1, no valid, clean restart."""
-    sensors = Sensors(parameters("typ"), 10 * PF)
-    frontend = Frontend(dut, sensors)
-    await frontend.start()
-    await frontend.conversions_done(3)
+    frontend = await running_at_10pf(dut, 3)
     await RisingEdge(dut.exc)
     await ClockCycles(dut.clk, 237)
     await Timer(3, unit="ns")
@@ -249,10 +253,7 @@ async def enable_low_in_on_phase(dut):
     await FallingEdge(dut.clk)
     dut.en.value = 1
     frontend.release()
-    results = await frontend.conversions_done(reported + 4)
-    restart = results[reported:]
-    assert restart[0].after_clear and (restart[0].code_a, restart[0].code_b) == (1, 1)
-    assert restart[-1].locked == 1, code_trace(restart)
+    await check_restart(frontend, reported, 4)
     frontend.finish()
 
 
