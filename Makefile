@@ -101,25 +101,32 @@ mc: cosim layout venv
 	done; \
 	exit $$status
 
-# Drawn core: Magic layout in build/layout, its extraction and a picture for doc/
+# Drawn blocks: one Magic script each, layout/CELL.tcl, drawing into build/layout/CELL/
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/slitau_*.tcl))
 
 .PHONY: layout pex layout-png
 
 # Magic exits 0 even when the script stops on an error, so the last file it writes is checked.
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/slitau_core.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/slitau_core.tcl </dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/slitau_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell/$$cell.gds; \
+		echo "magic layout/$$cell.tcl"; \
+		SLITAU_LAYOUT_DIR=build/layout/$$cell $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+			layout/$$cell.tcl </dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
 pex: layout
-	$(SIGNOFF) extract signoff/slitau_core.toml
+	@for config in $(filter-out signoff/slitau.toml,$(CONFIGS)); do \
+		$(SIGNOFF) extract $$config || exit 1; \
+	done
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core.gds doc/slitau_core_layout.png
+	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core/slitau_core.gds doc/slitau_core_layout.png
 
 # Behavioural model at typ, slow and fast, its lock trajectories beside the transistor lock
 # runs where those exist: make corners, then the last signoff run, then make crossings.
@@ -149,7 +156,7 @@ datasheet: cosim layout venv
 	$(SIGNOFF) run signoff/slitau.toml
 	$(SIGNOFF) run signoff/slitau_core.toml
 	$(SIGNOFF) sim signoff/slitau.toml model --corner slow,fast -j 2 --out build/datasheet/model
-	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core.gds doc/slitau_core_layout.png
+	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core/slitau_core.gds doc/slitau_core_layout.png
 	$(KLAYOUT_PYTHON) layout/render_png.py --size 600 \
 		$(SIGNOFF_RUN)/spec/flow/typ/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds doc/plots/slitau_ctrl_routed.png
 	$(PYTHON) -m slitau.datasheet --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) \

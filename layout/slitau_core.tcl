@@ -1,9 +1,9 @@
-# Slitau core, drawn from the SG13G2 device generators into $SLITAU_LAYOUT_DIR or build/layout (um)
+# Slitau core, drawn from the SG13G2 device generators into $SLITAU_LAYOUT_DIR or build/layout/slitau_core (um)
 
 if {[info exists env(SLITAU_LAYOUT_DIR)]} {
     set outdir $env(SLITAU_LAYOUT_DIR)
 } else {
-    set outdir build/layout
+    set outdir build/layout/slitau_core
 }
 file mkdir $outdir
 cd $outdir
