@@ -23,7 +23,7 @@ typ: cosim layout venv
 	@for sensor in 2p 10p 50p; do \
 		run=$$(ls -d build/typ/spec/lock/typ_csense_$${sensor}_*); \
 		echo "== $$sensor: $$run"; \
-		$(PYTHON) -m slitau.pulses lock $$run/lock_waves.txt --vdd 1.2 --diff 0 --conversions 10 || exit 1; \
+		$(PYTHON) -m slitau.pulses lock $$run/lock_waves.txt --vdd 1.2 --diff 0 --conversions 10 --max-step 17.3n || exit 1; \
 	done
 
 test: venv
@@ -85,7 +85,7 @@ corners: cosim layout venv
 			run=$$(ls -d build/corners/spec/lock/$${corner}_csense_$${sensor}_*); \
 			vdd=$$(sed -n '/^\.param vdd=/{s/^\.param vdd=//p;q;}' $$run/run.sp); \
 			echo "== $$corner, $$sensor: $$run"; \
-			$(PYTHON) -m slitau.pulses lock $$run/lock_waves.txt --vdd $$vdd --diff 0 --conversions 10 || status=1; \
+			$(PYTHON) -m slitau.pulses lock $$run/lock_waves.txt --vdd $$vdd --diff 0 --conversions 10 --max-step 17.3n || status=1; \
 		done; \
 	done; \
 	exit $$status
@@ -144,23 +144,25 @@ flow:
 	bash flow/run.sh build/flow
 	$(KLAYOUT_PYTHON) layout/render_png.py build/flow/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds build/flow/slitau_ctrl_routed.png
 
-# Datasheet from fresh sign-off runs of both configurations
+# Datasheet from fresh sign-off runs of every configuration
 # The run is named before anything is drawn, since the new plots make the tree differ from HEAD.
 SIGNOFF_RUN := build/signoff/slitau
-CORE_RUN := build/signoff/slitau_core
+ANALOG_CONFIGS := slitau_core slitau_ladders slitau_exbuf
 
 .PHONY: datasheet
 datasheet: cosim layout venv
 	@mkdir -p build/datasheet doc/plots
 	@echo "$(RUN_SOURCE), make datasheet" > build/datasheet/source.txt
-	$(SIGNOFF) run signoff/slitau.toml
-	$(SIGNOFF) run signoff/slitau_core.toml
-	$(SIGNOFF) sim signoff/slitau.toml model --corner slow,fast -j 2 --out build/datasheet/model
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	$(SIGNOFF) sim signoff/slitau.toml model coefficients --corner typ,slow,fast -j 6 --out build/datasheet/extra
 	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/slitau_core/slitau_core.gds doc/slitau_core_layout.png
+	@for cell in slitau_ladders slitau_exbuf; do \
+		$(KLAYOUT_PYTHON) layout/render_png.py --size 600 build/layout/$$cell/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 	$(KLAYOUT_PYTHON) layout/render_png.py --size 600 \
 		$(SIGNOFF_RUN)/spec/flow/typ/results/ihp-sg13g2/slitau_ctrl/base/6_final.gds doc/plots/slitau_ctrl_routed.png
-	$(PYTHON) -m slitau.datasheet --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) \
-		--limits signoff/slitau.limits.toml --core-limits signoff/slitau_core.limits.toml \
+	$(PYTHON) -m slitau.datasheet --run $(SIGNOFF_RUN) --limits signoff/slitau.limits.toml \
+		$(foreach config,$(ANALOG_CONFIGS),--analog $(config) build/signoff/$(config)) \
 		--template doc/datasheet.in.md --out doc/datasheet.md --plots doc/plots \
-		--source "$$(cat build/datasheet/source.txt)" --extra-run build/datasheet/model \
-		--extra-source "the model bench at slow and fast (signoff sim) in the same make datasheet run"
+		--source "$$(cat build/datasheet/source.txt)" --extra-run build/datasheet/extra \
+		--extra-source "the model and coefficients benches at typ, slow and fast (signoff sim) in the same make datasheet run"

@@ -17,9 +17,11 @@ XMxp2 exs rst_late xa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XMx1n exb exs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMx1p exb exs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * output stage: the PMOS keeps R_out under 500 Ohm at slow with both ladders on it, and its
-* 0.25u length cuts its off leakage in power-down from 34 nA to 6 nA at fast
-XMx2n ex exb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMx2p ex exb vdd vdd sg13_lv_pmos w=13u l=0.25u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u
+* 0.25u length cuts its off leakage in power-down from 34 nA to 6 nA at fast. Both are drawn in
+* fingers (2u and 3.25u) to keep the rows low, and written so here, since the extraction keeps
+* every finger as a device of its own and the kit's model depends on the finger width.
+XMx2n ex exb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMx2p ex exb vdd vdd sg13_lv_pmos w=13u l=0.25u ng=4 as=3.445p ad=2.47p ps=21.62u pd=14.52u
 
 * rst path: rst may rise only once ex_late is low
 XMrn1 rsts on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -41,14 +43,4 @@ XMd3n exd ex vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 XMd3p exd ex vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMd4n ex_late exd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMd4p ex_late exd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* wire loads
-Cw_onb onb vss 1f
-Cw_on on vss 1f
-Cw_exs exs vss 1f
-Cw_exb exb vss 2f
-Cw_ex ex vss 20f
-Cw_rsts rsts vss 1f
-Cw_rstb rstb vss 1f
-Cw_rst rst vss 10f
 .ends

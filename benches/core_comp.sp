@@ -10,12 +10,11 @@ Ren en_src en 1k
 Vexc exc_src 0 pulse(0 {vdd} 1u 2n 2n 5u 10u)
 Rexc exc_src exc 1k
 Xexbuf exc en ex rst vdd 0 slitau_exbuf
-Xladder_a sense_a ta1 ta2 ta3 ta4 ta5 ex 0 slitau_ladder
-Xladder_b sense_b tb1 tb2 tb3 tb4 tb5 ex 0 slitau_ladder
+Xladders sense_a ta1 ta2 ta3 ta4 ta5 ex sense_b tb1 tb2 tb3 tb4 tb5 ex 0 slitau_ladders
 Xcore ex rst en sense_a sense_b ta1 ta2 ta3 ta4 ta5 tb1 tb2 tb3 tb4 tb5
 + ca0 ca1 ca2 ca3 ca4 ca5 ca0 ca1 ca2 ca3 ca4 ca5 pwm_a pwm_b pwm_diff vdd 0 slitau_core
 .include $ROOT/analog/slitau_exbuf.spice
-.include $ROOT/analog/slitau_ladder.spice
+.include $ROOT/analog/slitau_ladders.spice
 .include $ROOT/analog/slitau_core.spice
 
 * 10 pF sensors beside 2 pF of parasitic

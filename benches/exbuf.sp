@@ -26,7 +26,7 @@ Xafe exc en code_zero code_one code_zero code_zero code_zero code_zero
 + sense_a sense_b pwm_a pwm_b pwm_diff ex vdda 0 slitau_afe
 .include $ROOT/analog/slitau_core.spice
 .include $ROOT/analog/slitau_exbuf.spice
-.include $ROOT/analog/slitau_ladder.spice
+.include $ROOT/analog/slitau_ladders.spice
 .include $ROOT/analog/slitau_afe.spice
 
 * 10 pF sensors, 2 pF parasitics, pulse outputs into their logic inputs

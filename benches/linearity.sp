@@ -30,7 +30,7 @@ Xafe exc en ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5
 + sense_a sense_b pwm_a pwm_b pwm_diff ex vdda 0 slitau_afe
 .include $ROOT/analog/slitau_core.spice
 .include $ROOT/analog/slitau_exbuf.spice
-.include $ROOT/analog/slitau_ladder.spice
+.include $ROOT/analog/slitau_ladders.spice
 .include $ROOT/analog/slitau_afe.spice
 
 * sensors and parasitics

@@ -44,7 +44,7 @@ Alogic_outputs [logic_exc logic_ca0 logic_ca1 logic_ca2 logic_ca3 logic_ca4 logi
 + logic_cb0 logic_cb1 logic_cb2 logic_cb3 logic_cb4 logic_cb5]
 + [exc_bridge ca0_bridge ca1_bridge ca2_bridge ca3_bridge ca4_bridge ca5_bridge
 +  cb0_bridge cb1_bridge cb2_bridge cb3_bridge cb4_bridge cb5_bridge] logic_out
-Alogic_flags [logic_valid logic_locked logic_sign] [valid locked sign] logic_out
+Alogic_flags [logic_valid logic_locked logic_sign] [valid_toggle locked sign] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1e-15 t_rise=100p t_fall=100p
 

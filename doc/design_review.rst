@@ -206,7 +206,7 @@ holds a case for each. Case 23 came from a study of the ladder switch's leakage
      - High
      - locked needs the target inside the dead band before any clamp, no clip and a count of at
        least 300 (60 % fill).
-     - Logic bench cases open_sensor (typ, slow, fast), shorted_sensor and lock_floor.
+     - Logic bench cases open_sensor (typ, slow, fast), shorted_sensor and code_one_clamp.
    * - 21
      - Range logic: only the first pulse in the window is counted. A one-sample glitch before the
        real pulse gives count 1, code 63 and locked, and hides a clip.
@@ -231,3 +231,158 @@ holds a case for each. Case 23 came from a study of the ladder switch's leakage
        because every whole-circuit bench simulates the extraction.
      - LVS of the core; the model's switch resistance, measured on the extraction (1765 Ω at
        slow), against the ladder_sw bench (1764.6 Ω).
+
+Review of the drawn core and the model and logic
+------------------------------------------------
+
+The landed design (core drawn and extracted into every bench, model, logic bench, reset test,
+flow, datasheet, four planted faults) was run from a clean clone with further sensors,
+crossings, leaky sensors, a sensor step, an enable glitch and unequal differential sensors, the
+range logic in a separate Icarus testbench, the pulse extractor on damaged files, and a reading of
+every netlist, bench and note. Every row was met. The cases below are what broke or came close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The sensitivity bench read C_own at the level of sense_b at pwm_b's fall, inside B's own
+       kickback: mirror-image pulses at slow gave 541.0 fF for dc = +500 fF and 562.9 fF for
+       −500 fF.
+     - Medium
+     - C_node is read at 0.9 of the trip voltage, before either comparator moves, on two
+       common-mode front ends of the same run (case 32).
+     - pytest case with a kickback step on one ramp; row sensitivity at every corner.
+   * - 25
+     - The sensitivity row fitted C_own from the ramps that it judges, so it saw only what the
+       comparators, XORs and delay do to ΔT/T. A host that took the IP's own capacitance from the
+       core's sense node alone (132 fF) read the gain 3.7 % wrong.
+     - Medium
+     - The datasheet tabulates C_own (core plus the ladder's share) per code and corner from the
+       model bench, and the README and datasheet say what the row judges.
+     - Datasheet table "Own node capacitance"; model bench figures c_own_codeN_ff.
+   * - 26
+     - The model's one t_d was fitted on the 10 pF lock ramp, the ramp that its row compares: at
+       code 1 with 2 pF it was 12.3 % long, with a second code of 25 where the transistors gave 31.
+     - Medium
+     - t_d = t_fixed + t_slope·(1 V/µs / slope)^p, fitted on the code-1 ramps of 2, 10 and 50 pF and
+       a 20 µs-span ramp; the lock ramp stays out of the fit and its residual is printed
+       (doc/notes/model-delay-and-ladder-share.md).
+     - Model bench figures delay_lock_residual_ns, tpw_error_code1_pct, tpw_error_2p_pct,
+       tpw_error_50p_pct; pytest cases of the fit.
+   * - 27
+     - The pulse extractor accepted code bits 0 and 1 swapped (final code 14 for 13), rows missing
+       across the last pwm fall (fill 79.72 % for 79.64 %), and a file cut 20 ns after the last ex
+       fall (settle 2 where the whole file gives 99). A byte-order mark, an inverted ex and ex
+       swapped with pwm_a were refused with the wrong cause.
+     - Medium
+     - A time step above the bench's largest, a file that ends before the last code update and a
+       code that does not follow the update rule from the pulses before it are refused, and each
+       refusal names its cause (doc/notes/extractor-damaged-files.md).
+     - A pytest case each.
+   * - 28
+     - locked read 1 at code 1 for a target between 1.0 and 1.2, which the clamp moves to 2, and in
+       differential mode with one comparator dead.
+     - Medium
+     - locked needs the next code equal to the current one, and in differential mode a pulse on
+       both branches.
+     - Logic bench cases code_one_clamp and differential_dead_comparator.
+   * - 29
+     - In 24 of 38 whole-circuit runs the valid strobe that reached the analog side through d_cosim
+       was missing, and in 14 locked never rose, though the logic locked.
+     - High
+     - Traced to d_cosim's own output handling: a second output call in one analog step cancels
+       the first. The bench wrapper moves every flag to the clock edge that moves the codes
+       (doc/notes/cosim-lost-outputs.md). The extractor's rule check fails a run whose codes do
+       not follow from its pulses.
+     - The lock run at typ with 22 pF (ten valid_toggle flips, locked at conversion 2); the rule
+       check on every whole-circuit run.
+   * - 30
+     - ff transistors at 1.32 V and −20 C were never run; the comparator's first stage peaks at
+       5.98 µA there against its 5 µA budget.
+     - Low
+     - The crossing joins benches/crossings.toml (fast_cold). An attempt at the same trip point
+       met the current but cost 2 ns of fixed delay at every corner, so it is recorded and not
+       landed (doc/notes/comparator-peak-current-cold.md); the budget stays on the pending list.
+     - make crossings; comp bench.
+   * - 31
+     - In single mode T_pw follows the supply (0.04 % per mV) and the temperature, and the
+       datasheet said neither.
+     - Low
+     - The coefficients bench prints both at each corner; the datasheet states them and points to
+       the differential mode or a reference channel.
+     - Bench coefficients; datasheet section "Single mode against supply and temperature".
+
+Review of the modes and the drawn macro in the plan
+---------------------------------------------------
+
+A reviewer who had no part in the plan read its new sections on the modes and the drawn macro,
+the repaired locked rule, the sensitivity reading and the model's delay fit, and worked the cases
+by hand from the landed figures and the kit's models. Every fault is fixed in the plan. Cases
+whose part is not built yet name the part that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A C_own fitted from the ramps of the ΔC run makes ΔC/C_node equal to those ramps' own time
+       ratio: with 10 fF more on sense_a at typ the true error is −2.6 to +3.4 %, yet such a fit
+       prints −0.59 % at all four ΔC.
+     - High
+     - C_node of each branch is measured in the same run from two common-mode front ends at the
+       lock code (10 and 10.5 pF), read at 0.9·V_trip; the in-run fit is printed beside it.
+     - pytest case with an asymmetric pair; row sensitivity at every corner on the extracted core
+       and on the three extracted leaves.
+   * - 33
+     - The synchronised diff bit is cleared by en, so every wake-up with warm high looks like a
+       change of diff and drops the baseline.
+     - High
+     - The mode bit is cleared by rst_n alone; a change of diff clears code, span and baseline.
+     - The modes' logic-bench cases and warm_settle, when the modes are built.
+   * - 34
+     - The unit array can't meet 320 fF: 63 units with their own heads come to 293 fF before any
+       wire.
+     - Medium
+     - The budget is 360 fF a branch on the extraction, and what it protects is judged directly:
+       2 pF at ss, 1.08 V, 85 C with bcs passives must lock at code 61 or below.
+     - The ladder bench on the extraction; the crossing run slow_bcs_hot at 2 pF.
+   * - 35
+     - With span_sel = 3 every enable started at span 0, while a warm start was to resume code and
+       span; a 200 pF pair would change code twice.
+     - Medium
+     - A warm start resumes the stored code and span under every span_sel.
+     - warm_settle at 200 pF, when the modes are built.
+   * - 36
+     - The plan put the reset of 200 pF under 1 µs; the reset bench's figure means about 6.4 µs.
+     - Low
+     - A span move takes effect at the next excitation period; the reset bench gains 202 pF.
+     - Reset bench at 202 pF, when the modes are built.
+   * - 37
+     - Every lock ramp at span 0 has nearly the same slope, so a delay fitted on lock ramps and
+       one code-1 ramp tests nothing.
+     - Low
+     - The fit takes the code-1 ramps of 2, 10 and 50 pF and a slow ramp like a span-2 lock, and
+       prints its residual at the 10 pF lock slope.
+     - Model bench figures (case 26).
+   * - 38
+     - ngspice's Verilator shim reads bit i of a vector wider than 32 bits as bit i mod 32.
+     - Low
+     - The wrapper's output vector stays at 32 bits or fewer (16 today).
+     - rtl/slitau_cosim.sv; the modes' wrapper, when the modes are built.
+   * - 39
+     - Wire loads of the macro's top in the common front-end include would be counted twice in the
+       macro's own configuration.
+     - Low
+     - They go in an include that only signoff/slitau.toml's benches read.
+     - The macro's configuration, when the macro's top is drawn.

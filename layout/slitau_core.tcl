@@ -56,11 +56,13 @@ set sizes(xor) {
     Mpd7 {nmos 0.4  0.13 1}
     Mpd8 {nmos 0.4  0.13 1}
 }
-# One ladder switch with its driver. The switch pair is drawn in two fingers,
-# as in the schematic.
+# One ladder switch with its driver, in the fingers of the schematic. The
+# PMOS is two halves in series with a pull-down on their middle node.
 set sizes(slice) {
-    Mn  {nmos 6    0.3  2}
-    Mp  {pmos 12   0.3  2}
+    Mn   {nmos 6    0.3  2}
+    Mpa  {pmos 24   0.3  4}
+    Mpb  {pmos 24   0.3  4}
+    Mmid {nmos 0.15 0.13 1}
     Mdna {nmos 0.15 0.13 1}
     Mdnb {nmos 0.15 0.13 1}
     Mdpa {pmos 0.3  0.5  1}
@@ -333,9 +335,10 @@ proc make_devices {leaf} {
 # Two rows of devices in columns, NMOS over the vss rail at y = 0 and PMOS
 # under the vdd rail, with ntracks metal2 tracks between the gate contacts,
 # the first no lower than base. A cell without PMOS gets no vdd rail.
+# nudge(leaf,name) moves an NMOS off its column centre.
 # Returns the column centres, the track heights and the cell size.
 proc two_rows {leaf cols ntracks minH left right {base 0}} {
-    global cellof geom pitch
+    global cellof geom pitch nudge
     set x $left
     set xs {}
     foreach col $cols {
@@ -358,6 +361,9 @@ proc two_rows {leaf cols ntracks minH left right {base 0}} {
         set gd $geom($cellof($leaf,$name))
         set sx [dict get $gd sdx]
         set ox [expr {$cx - ([lindex $sx 0] + [lindex $sx end]) / 2.0}]
+        if {[info exists nudge($leaf,$name)]} {
+            set ox [expr {$ox + $nudge($leaf,$name)}]
+        }
         set oy [expr {0.65 - ([lindex [dict get $gd sdy] 0] - 0.07)}]
         place $name $cellof($leaf,$name) [snap $ox] [snap $oy]
         set top [expr {max($top, $oy + [lindex [dict get $gd gtop] 1])}]
@@ -654,14 +660,21 @@ proc xor_leaf {minH} {
 
 # One ladder switch slice: NOR(s, enb) driver, local inverter and the
 # transmission gate from t_in (left) to t_out (right). enb runs edge to edge,
-# and t_out leaves on the top track at the right edge, where the next slice
-# takes it as its t_in.
+# and t_out leaves on the t_next track at the right edge, where the next slice
+# takes it as its t_in. The PMOS halves have the taps on their inner contacts
+# and the middle node on the outer ones, on the top track.
 proc slice_leaf {minH} {
-    global port
+    global port cellof geom nudge
     make_devices slice
     begin core_slice
-    set L [two_rows slice {{Mdna Mdpa} {Mdnb Mdpb} {Min Mip} {Mn Mp}} 7 $minH 1.55 0.6]
-    lassign [dict get $L tracks] ts tdp tgn tgp tenb tin tnext
+
+    # The pull-down sits under the second PMOS half with its drain contact
+    # right below the half's centre contact, so that both risers meet on
+    # one via and miss the tap risers beside them.
+    set sx [dict get $geom($cellof(slice,Mmid)) sdx]
+    set nudge(slice,Mmid) [expr {([lindex $sx end] - [lindex $sx 0]) / 2.0}]
+    set L [two_rows slice {{Mdna Mdpa} {Mdnb Mdpb} {Min Mip} {Mn Mpa} {Mmid Mpb}} 8 $minH 1.55 0.6]
+    lassign [dict get $L tracks] ts tdp tgn tgp tenb tin tnext tmid
     set H [dict get $L height]
     set W [dict get $L width]
 
@@ -687,17 +700,27 @@ proc slice_leaf {minH} {
     to_rail Min 1 0
     to_rail Mip 1 $H
 
-    # transmission gate
+    # transmission gate, the PMOS halves and the middle node's pull-down
     gate_strap Mn
-    gate_strap Mp
+    gate_strap Mpa
+    gate_strap Mpb
     gate_to_track Mn 0 $tgn
-    gate_to_track Mp 0 $tgp
+    gate_to_track Mpa 0 $tgp
+    gate_to_track Mpb 0 $tgp
+    gate_to_track Mmid 0 $tgp
     foreach k {0 1 2} t {tin tnext tin} {
         to_track Mn $k [set $t]
-        to_track Mp $k [set $t] 0
     }
+    foreach k {0 1 2 3 4} t {tmid tin tmid tin tmid} {
+        to_track Mpa $k [set $t] [expr {$t eq "tmid"}]
+    }
+    foreach k {0 1 2 3 4} t {tmid tnext tmid tnext tmid} {
+        to_track Mpb $k [set $t] [expr {$k != 2}]
+    }
+    to_track Mmid 0 $tmid
+    to_rail Mmid 1 0
 
-    # t_in comes in on the top track and steps down to its own at the jog
+    # t_in comes in on the t_next track and steps down to its own at the jog
     set jog 1.2
     via 2 $jog $tin
     via 2 $jog $tnext
@@ -708,7 +731,8 @@ proc slice_leaf {minH} {
     track $ts 0.6 [lindex [gc Mdna 0] 0]
     track $tdp [lindex [sd Mdpa 1] 0] [lindex [sd Mdpb 0] 0]
     track $tgn [lindex [sd Mdna 0] 0] [lindex [gc Mn 0] 0]
-    track $tgp [lindex [sd Min 0] 0] [lindex [gc Mp 0] 0]
+    track $tgp [lindex [sd Min 0] 0] [lindex [gc Mmid 0] 0]
+    track $tmid [lindex [sd Mpa 0] 0] [lindex [sd Mpb 4] 0]
     track $tenb 0 $W
     set port(slice) [dict create s [list 0.6 $ts] t [list [lindex [sd Mn 1] 0] $tnext] \
         tin $tin tnext $tnext enb $tenb base [lindex [dict get $L tracks] 0] width $W height $H \

@@ -29,6 +29,23 @@ module slitau_cosim (
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
-  assign dout = {sign, locked, valid, code_b, code_a, exc};
+  // Flags in step with the codes
+  // d_cosim posts the output changes of one analog step with one output call
+  // per clock edge, and a later call in the same step cancels what the earlier
+  // ones posted. locked, which rose one clock before the codes moved, then
+  // never reached the analog side. So every flag changes on the edge that moves
+  // the codes: sign and locked keep their old value for the cycle in which
+  // valid is high, and the one-cycle valid becomes a level that toggles once
+  // per conversion. A clear still reaches them at once, with the codes.
+  logic sign_before, locked_before, valid_toggle;
+
+  always_ff @(posedge din[0]) begin
+    sign_before   <= sign;
+    locked_before <= locked;
+    if (valid) valid_toggle <= ~valid_toggle;
+  end
+
+  assign dout = {valid ? sign_before : sign, valid ? locked_before : locked, valid_toggle,
+                 code_b, code_a, exc};
 
 endmodule

@@ -244,18 +244,24 @@ module slitau_ctrl (
     end
   endfunction
 
+  // Locked also needs the code to stay: at code 1 the clamp moves a target
+  // that lies inside the band. In differential mode a dead comparator on one
+  // branch must not pass for a lock on the other.
   logic [5:0] new_code[2];
   logic in_band[2];
   logic branch_locked[2];
+  logic both_pulses;
   logic new_locked;
 
   always_comb begin
     for (int i = 0; i < 2; i++) begin
       in_band[i] = inside_band(operand_code[i], quotient[i], remainder[i]);
       new_code[i] = update(operand_code[i], quotient[i], in_band[i], operand_clip[i]);
-      branch_locked[i] = in_band[i] && !operand_clip[i] && (operand_count[i] >= LockCount);
+      branch_locked[i] = in_band[i] && !operand_clip[i] && (operand_count[i] >= LockCount)
+                         && (new_code[i] == operand_code[i]);
     end
-    new_locked = mode_diff ? branch_locked[0] : (branch_locked[0] && branch_locked[1]);
+    both_pulses = (width[0] != '0) && (width[1] != '0);
+    new_locked = mode_diff ? (branch_locked[0] && both_pulses) : (branch_locked[0] && branch_locked[1]);
   end
 
   // Results and codes

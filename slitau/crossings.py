@@ -60,7 +60,7 @@ BUDGETS = (
     Budget("ladder_sw", "leak_na", "ladder switch off leakage, 0.65·VDD to VDD", "nA", high=1),
     Budget("ladder_sw", "leak_rail_na", "ladder switch off leakage, ground to VDD", "nA"),
     Budget("ladder", "r_full_kohm", "ladder full scale (1449 kΩ ± 2 % at typ only)", "kΩ"),
-    Budget("ladder", "cap_ff", "ladder distributed capacitance, tap wires included", "fF", high=320),
+    Budget("ladder", "cap_ff", "ladder distributed capacitance of the larger branch, taps and straps included", "fF", high=360),
 )
 
 BLOCK_BENCHES = tuple(dict.fromkeys(budget.bench for budget in BUDGETS))

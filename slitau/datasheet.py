@@ -173,7 +173,7 @@ def netlist_source(run_folder):
         raise DatasheetError(f"{cells}: {error}") from error
     extracted = re.findall(r"^\* (slitau\w+), extracted by Magic", text, re.MULTILINE)
     if extracted:
-        return "extracted " + ", ".join(extracted) + ", schematic buffer and ladders"
+        return "extracted " + ", ".join(extracted)
     return "schematic"
 
 
@@ -266,10 +266,55 @@ def configuration(name, limits, run_folder):
     values = read_values(run_folder / "spec" / "values.csv")
     statuses = read_statuses(run_folder / "report.json")
     sources = {row.name: row_source(row, run_folder / "spec") for row in rows
-               if row.bench not in ("slitau_core",)}
+               if not row.bench.startswith("slitau_")}
     for row in rows:
         sources.setdefault(row.name, "extracted layout (Magic)")
     return {"name": name, "rows": rows, "values": values, "statuses": statuses, "sources": sources}
+
+
+# The IP's own node capacitance per code, from the model bench at each corner
+C_OWN_FIGURE = re.compile(r"^c_own_code(\d+)_ff$")
+
+
+def own_capacitance_table(logs):
+    """Rows of code against corner from the model bench's c_own_codeN_ff figures."""
+    columns = {}
+    for corner, path in logs.items():
+        figures = read_figures(path)
+        table = {int(match[1]): value for name, value in figures.items() if (match := C_OWN_FIGURE.match(name))}
+        if not table:
+            raise DatasheetError(f"{path}: no c_own_codeN_ff figures")
+        columns[corner] = table
+    codes = sorted(set().union(*(set(table) for table in columns.values())))
+    for corner, table in columns.items():
+        if set(table) != set(codes):
+            raise DatasheetError(f"{logs[corner]}: codes {sorted(table)} differ from {codes}")
+    corners = [corner for corner in CORNERS if corner in columns]
+    lines = ["| Code | " + " | ".join(f"{corner}, fF" for corner in corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    for code in codes:
+        lines.append(f"| {code} | " + " | ".join(f"{columns[corner][code]:.0f}" for corner in corners) + " |")
+    return "\n".join(lines)
+
+
+COEFFICIENTS = (("tpw_ns", "T_pw at code 13 with 10 pF", "ns", "{:.0f}"),
+                ("supply_coeff_pct_per_v", "Supply coefficient of T_pw", "%/V", "{:+.1f}"),
+                ("temp_coeff_ppm_per_k", "Temperature coefficient of T_pw", "ppm/K", "{:+.0f}"))
+
+
+def coefficient_table(logs):
+    """The coefficients bench's figures at each corner."""
+    figures = {corner: read_figures(path) for corner, path in logs.items()}
+    for corner, found in figures.items():
+        missing = [name for name, *_ in COEFFICIENTS if name not in found]
+        if missing:
+            raise DatasheetError(f"{logs[corner]}: no {', '.join(missing)}")
+    corners = [corner for corner in CORNERS if corner in figures]
+    lines = ["| Figure | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name, about, unit, form in COEFFICIENTS:
+        lines.append(f"| {about} | {unit} | " + " | ".join(form.format(figures[corner][name]) for corner in corners)
+                     + " |")
+    return "\n".join(lines)
 
 
 # Bench logs for the plots
@@ -438,34 +483,45 @@ def render(template, replacements):
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="signoff run folder of signoff/slitau.toml")
-    parser.add_argument("--core-run", required=True, help="signoff run folder of signoff/slitau_core.toml")
     parser.add_argument("--limits", required=True)
-    parser.add_argument("--core-limits", required=True)
+    parser.add_argument("--analog", nargs=2, action="append", required=True, metavar=("NAME", "RUN"),
+                        help="an analog configuration and its signoff run folder; limits in signoff/NAME.limits.toml")
     parser.add_argument("--template", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--plots", required=True, help="folder of the PNG files")
     parser.add_argument("--source", required=True, help="the run, as the datasheet names it")
-    parser.add_argument("--extra-run", help="signoff sim folder with figures at corners that rows don't set")
-    parser.add_argument("--extra-source", help="that run, as the datasheet names it")
+    parser.add_argument("--extra-run", required=True,
+                        help="signoff sim folder with the model bench at slow and fast, and the coefficients bench")
+    parser.add_argument("--extra-source", required=True, help="that run, as the datasheet names it")
     return parser.parse_args(argv)
+
+
+def area(configuration_values, row, where):
+    values = [value for value in configuration_values if value.row == row]
+    if len(values) != 1:
+        raise DatasheetError(f"{where}: {len(values)} {row} values")
+    return format_value(values[0].value)
 
 
 def main(argv=None):
     arguments = parse_arguments(argv)
     run = pathlib.Path(arguments.run)
-    core_run = pathlib.Path(arguments.core_run)
+    extra_run = pathlib.Path(arguments.extra_run)
     plots = pathlib.Path(arguments.plots)
     try:
         models = configuration("slitau", arguments.limits, run)
-        core = configuration("slitau_core", arguments.core_limits, core_run)
-        if arguments.extra_run:
-            models["extra"] = read_values(pathlib.Path(arguments.extra_run) / "spec" / "values.csv")
+        analog = {name: configuration(name, f"signoff/{name}.limits.toml", pathlib.Path(folder))
+                  for name, folder in arguments.analog}
+        for name in ("slitau_core", "slitau_ladders", "slitau_exbuf"):
+            if name not in analog:
+                raise DatasheetError(f"no --analog run of {name}")
+        models["extra"] = read_values(extra_run / "spec" / "values.csv")
         flow_log = run / "spec" / "flow" / "typ" / "command.log"
         logic_area = read_figure(flow_log, "logic_area_um2")
         cell_count = read_figure(flow_log, "cell_count")
-        core_values = [value for value in core["values"] if value.row == "core_area"]
-        if len(core_values) != 1:
-            raise DatasheetError(f"{core_run}: {len(core_values)} core_area values")
+        model_logs = {"typ": run / "spec" / "model" / "typ" / "command.log"}
+        model_logs.update({corner: extra_run / "spec" / "model" / corner / "command.log" for corner in ("slow", "fast")})
+        coefficient_logs = {corner: extra_run / "spec" / "coefficients" / corner / "run.log" for corner in CORNERS}
         plots.mkdir(parents=True, exist_ok=True)
         spec = run / "spec"
         plot_linearity(spec, plots / "tpw_against_c.png", arguments.source)
@@ -473,10 +529,15 @@ def main(argv=None):
         plot_offset(spec, plots / "offset_samples.png", arguments.source)
         plot_sensitivity(spec, plots / "sensitivity_error.png", arguments.source)
         text = render(arguments.template, {
-            "ROWS": row_table([models, core], arguments.source, arguments.extra_source),
-            "CORE_AREA": format_value(core_values[0].value),
+            "ROWS": row_table([models] + list(analog.values()), arguments.source, arguments.extra_source),
+            "CORE_AREA": area(analog["slitau_core"]["values"], "core_area", arguments.analog),
+            "LADDERS_AREA": area(analog["slitau_ladders"]["values"], "ladders_area", arguments.analog),
+            "EXBUF_AREA": area(analog["slitau_exbuf"]["values"], "exbuf_area", arguments.analog),
             "LOGIC_AREA": format_value(logic_area),
             "CELL_COUNT": str(int(cell_count)),
+            "OWN_CAPACITANCE": own_capacitance_table(model_logs),
+            "COEFFICIENTS": coefficient_table(coefficient_logs),
+            "EXTRA_SOURCE": arguments.extra_source,
             "GENERATED": f"{GENERATED} from doc/datasheet.in.md and {arguments.source}. "
                          "Edit those, not this file.",
         })

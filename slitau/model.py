@@ -32,6 +32,8 @@ C_PAR_F = 2e-12
 C_LOCK_F = 10e-12
 SENSORS_F = (2e-12, 3.3e-12, 10e-12, 22e-12, 50e-12)
 NOT_LOCKED = 99
+# Codes of the datasheet's table of the IP's own node capacitance
+C_OWN_CODES = (2, 3, 4, 6, 9, 13, 16, 24, 32, 39, 48, 63)
 
 # Ramp deck: branch B's sensor is never sized below this
 SENSOR_B_MIN_F = 0.5e-12
@@ -56,7 +58,9 @@ class Parameters:
     open_cap_f: tuple           # core capacitance at t0 ... t5, neighbouring switches open
     closed_cap_f: tuple         # the same with the neighbouring switches closed
     trip_frac: float            # comparator trip point, share of vdd
-    delay_s: float              # comparator and XOR delay beyond the RC ramp to the trip point
+    delay_s: float              # comparator and XOR delay beyond the RC ramp, fixed part (an intercept)
+    delay_slope_s: float = 0.0  # slope term of the delay at a ramp of 1 V/us at the trip point
+    delay_power: float = 1.0    # the slope term grows as (1 V/us / slope) to this power
 
     def __post_init__(self):
         for name in ("segment_ohm", "ladder_cap_f", "open_cap_f", "closed_cap_f"):
@@ -72,8 +76,12 @@ class Parameters:
         check_value("vdd_v", self.vdd_v, minimum=0.0)
         if self.vdd_v <= 0:
             raise ModelError(f"parameter vdd_v must be positive, got {self.vdd_v!r}")
-        for name in ("switch_on_ohm", "buffer_out_ohm", "own_cap_f", "delay_s"):
+        for name in ("switch_on_ohm", "buffer_out_ohm", "own_cap_f", "delay_slope_s"):
             check_value(name, getattr(self, name), minimum=0.0)
+        check_value("delay_s", self.delay_s)
+        check_value("delay_power", self.delay_power)
+        if not 0 < self.delay_power <= 1:
+            raise ModelError(f"parameter delay_power must lie in (0, 1], got {self.delay_power!r}")
         check_value("trip_frac", self.trip_frac, minimum=0.0)
         if not 0 < self.trip_frac < 1:
             raise ModelError(f"parameter trip_frac must lie between 0 and 1, got {self.trip_frac!r}")
@@ -177,14 +185,23 @@ def node_total_f(params, code, c_sense, c_par=C_PAR_F, c_other=None, other_f=Non
 
 # Pulse and count
 
+def ramp_slope(params, tau_s):
+    """Slope of the sense node at the trip point: VDD·(1−α)/τ."""
+    return params.vdd_v * (1 - params.trip_frac) / tau_s
+
+
+def delay(params, slope_v_per_s):
+    """t_d = t_fixed + t_slope·(1 V/us / slope)^p."""
+    return params.delay_s + params.delay_slope_s * (REFERENCE_SLOPE_V_PER_S / slope_v_per_s) ** params.delay_power
+
+
 def pulse_s(params, code, c_sense, c_par=C_PAR_F, c_other=None):
-    """T_pw = (R_ladder + R_switches + R_out)·(C_sense + C_par + C_own + share)·ln(1/(1−α)) + t_d.
+    """T_pw = τ·ln(1/(1−α)) + t_d(slope), τ = (R_ladder + R_switches + R_out)·(C_sense + C_par + C_own + share).
 
     c_other is the sensor on the other branch (default: the same), which loads the buffer too.
     """
-    resistance = series_ohm(params, code)
-    node = node_total_f(params, code, c_sense, c_par, c_other)
-    return resistance * node * math.log(1 / (1 - params.trip_frac)) + params.delay_s
+    tau = series_ohm(params, code) * node_total_f(params, code, c_sense, c_par, c_other)
+    return tau * math.log(1 / (1 - params.trip_frac)) + delay(params, ramp_slope(params, tau))
 
 
 def samples_high(width_s, phase=0.0):
@@ -222,7 +239,7 @@ def update(code, count, clipped):
         inside = (scaled - quotient) < 5 or ((scaled - quotient) == 5 and remainder > 0)
     moved = code if inside else min((quotient + 4) >> 3, CODE_HIGH)
     new = max(moved, CODE_LOW)
-    locked = inside and count >= LOCK_COUNT
+    locked = inside and count >= LOCK_COUNT and new == code
     return new, inside, locked
 
 
@@ -251,6 +268,8 @@ def trajectory(params, c_sense, conversions=10, diff=False, c_sense_b=None, phas
                 width, high = width_b, high_b
             clipped = clip_a or clip_b
         new_code, _, locked = update(code, high, clipped)
+        if diff:
+            locked = locked and high_a > 0 and high_b > 0
         rows.append(Conversion(code, width, high, min(width, T_ON_S) / T_ON_S, locked))
         code = new_code
     return rows, settle_index(rows, code)
@@ -375,8 +394,9 @@ class Runner:
             return "xcore.xcomp_a_x1"
         return "xcore.xcomp_a.x1"
 
-    def run(self, name, values, figures):
+    def run(self, name, values, figures, label=None):
         template = DECKS / f"{name}.sp"
+        name = label or name
         text = template.read_text()
         values = dict(values, HEADER=self.header, NETLIST=self.netlist or "")
         if "@STDCELLS@" in text:
@@ -478,11 +498,25 @@ BLOCK_FIGURES = (
     + [f"switch{index}_on_ohm" for index in range(SEGMENTS)]
     + [f"{kind}{index}_f" for kind in ("ladder", "open", "closed") for index in range(SEGMENTS)]
 )
-RAMP_FIGURES = ["code_a", "sensor_b_f", "ramp_a_s", "width_a_s", "delay_s", "ramp_b_s", "start_b_v", "own_cap_f"]
-BLOCK_CELLS = ("slitau_exbuf", "slitau_ladder", "slitau_core")
+RAMP_FIGURES = ["code_a", "sensor_b_f", "ramp_a_s", "width_a_s", "delay_s", "slope_a_v_per_s", "ramp_b_s",
+                "start_b_v", "own_cap_f"]
+DELAY_FIGURES = ["code", "sensor_f", "on_time_s", "ramp_s", "width_s", "delay_s", "slope_v_per_s"]
+BLOCK_CELLS = ("slitau_exbuf", "slitau_ladders", "slitau_core")
+
+# Ramps of the delay fit: code 1 with three sensors, and a slow ramp like a lock at the
+# longest span, since every lock ramp of the 5 us span has nearly the same slope
+DELAY_RAMPS = (("code1_2p", 2e-12), ("code1_10p", 10e-12), ("code1_50p", 50e-12), ("slow_50p", 50e-12))
+SLOW_RAMP_ON_S = 20e-6
+DELAY_SLOPE_SPREAD = 10.0
+REFERENCE_SLOPE_V_PER_S = 1e6
+# Exponents tried by the fit, 0.05 to 1 in steps of 0.01
+DELAY_POWERS = tuple(step / 100 for step in range(5, 101))
+# Slope levels below the trip point
+SLOPE_EARLY_V = 0.06
+SLOPE_LATE_V = 0.02
 
 
-def block_parameters(blocks, own_cap_f, delay_s):
+def block_parameters(blocks, own_cap_f, delay_s, delay_slope_s=0.0, delay_power=1.0):
     return Parameters(
         vdd_v=blocks["vdd_v"],
         segment_ohm=tuple(blocks[f"segment{index}_ohm"] for index in range(SEGMENTS)),
@@ -494,6 +528,8 @@ def block_parameters(blocks, own_cap_f, delay_s):
         closed_cap_f=tuple(blocks[f"closed{index}_f"] for index in range(SEGMENTS)),
         trip_frac=blocks["trip_frac"],
         delay_s=delay_s,
+        delay_slope_s=delay_slope_s,
+        delay_power=delay_power,
     )
 
 
@@ -519,17 +555,86 @@ def ramp_values(blocks):
     return code, sensor_b
 
 
+def slow_ramp_code(params, c_sense):
+    """Code at which c_sense fills 80 % of the slow ramp's on-time, the model's delay left out."""
+    def error(code):
+        return abs(pulse_s(params, code, c_sense) - FILL_TARGET * SLOW_RAMP_ON_S)
+    return min(range(CODE_FIRST, CODE_HIGH + 1), key=error)
+
+
+def delay_runs(params):
+    """Name, code, sensor and on-time of each ramp of the delay fit."""
+    runs = []
+    for name, c_sense in DELAY_RAMPS:
+        if name.startswith("code1"):
+            runs.append((name, CODE_FIRST, c_sense, T_ON_S))
+        else:
+            runs.append((name, slow_ramp_code(params, c_sense), c_sense, SLOW_RAMP_ON_S))
+    return runs
+
+
+def fit_delay(points):
+    """t_fixed, t_slope and p of t_d = t_fixed + t_slope·(1 V/us / slope)^p over (slope, delay) pairs.
+
+    For each p of DELAY_POWERS the two linear terms come from least squares, and the p with the
+    smallest sum of squares wins. The comparator's first stage sits between a single-pole
+    amplifier (p = 1) and a slow one that integrates the ramp (p = 0.5), and the transistors put p
+    lower still, so a fixed power does not serve.
+    """
+    if len(points) < 3:
+        raise ModelError(f"delay fit needs at least 3 ramps, got {len(points)}")
+    slopes = [slope for slope, _ in points]
+    for slope, value in points:
+        if not (math.isfinite(slope) and math.isfinite(value)) or slope <= 0:
+            raise ModelError(f"delay fit: ramp with slope {slope!r} V/s and delay {value!r} s is unusable")
+    if max(slopes) / min(slopes) < DELAY_SLOPE_SPREAD:
+        raise ModelError(f"delay fit: slopes span only {max(slopes) / min(slopes):.3g} times, "
+                         f"not {DELAY_SLOPE_SPREAD:g}, so the slope term is not determined")
+    ys = [value for _, value in points]
+    best = None
+    for power in DELAY_POWERS:
+        xs = [(REFERENCE_SLOPE_V_PER_S / slope) ** power for slope in slopes]
+        mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+        term = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+        fixed = mean_y - term * mean_x
+        squares = sum((y - fixed - term * x) ** 2 for x, y in zip(xs, ys))
+        if best is None or squares < best[0]:
+            best = (squares, fixed, term, power)
+    return best[1:]
+
+
+def delay_points(figures):
+    return [(run["slope_v_per_s"], run["delay_s"]) for run in figures.values()]
+
+
+def fitted_parameters(blocks, ramp, delays):
+    fixed, term, power = fit_delay(delay_points(delays))
+    return block_parameters(blocks, ramp["own_cap_f"], fixed, term, power)
+
+
 def characterise(header_path, netlist_path, workdir, vdd, runner=None):
     """Parameters of one corner from block simulations through its header and netlist."""
     runner = runner or Runner(header_path, netlist_path, workdir)
     blocks = runner.run("blocks", {"INCLUDES": runner.includes(BLOCK_CELLS)}, BLOCK_FIGURES)
     check_vdd(blocks, vdd, runner.workdir / "model_blocks.log")
     code, sensor_b = ramp_values(blocks)
-    values = {"INCLUDES": runner.includes(BLOCK_CELLS), "TRIP_V": f"{blocks['trip_v']:.9g}",
-              "SENSOR_B": f"{sensor_b:.6g}", "CODE": code}
+    trip = blocks["trip_v"]
+    levels = {"INCLUDES": runner.includes(BLOCK_CELLS), "TRIP_V": f"{trip:.9g}",
+              "EARLY_V": f"{trip - SLOPE_EARLY_V:.9g}", "LATE_V": f"{trip - SLOPE_LATE_V:.9g}"}
+    values = dict(levels, SENSOR_B=f"{sensor_b:.6g}", CODE=code)
     values.update(code_bits(code))
     ramp = runner.run("ramp", values, RAMP_FIGURES)
-    return block_parameters(blocks, ramp["own_cap_f"], ramp["delay_s"])
+
+    provisional = block_parameters(blocks, ramp["own_cap_f"], 0.0)
+    delays = {}
+    for name, ramp_code, c_sense, on_s in delay_runs(provisional):
+        expected = pulse_s(provisional, ramp_code, c_sense)
+        stop = 1e-6 + min(on_s, 1.5 * expected + 0.3e-6)
+        values = dict(levels, CODE=ramp_code, SENSOR=f"{c_sense:.6g}", ON_S=f"{on_s:.6g}",
+                      STOP_S=f"{stop:.6g}", STEP_S=f"{min(10e-9, expected / 200):.3g}")
+        values.update(code_bits(ramp_code))
+        delays[name] = runner.run("delay", values, DELAY_FIGURES, label=f"delay_{name}")
+    return fitted_parameters(blocks, ramp, delays)
 
 
 def characterise_corner(name, netlist_path, workdir, limits="signoff/slitau.limits.toml"):
@@ -552,7 +657,25 @@ def read_characterisation(folder):
     folder = pathlib.Path(folder)
     blocks = read_figures(folder / "model_blocks.log", BLOCK_FIGURES)
     ramp = read_figures(folder / "model_ramp.log", RAMP_FIGURES)
-    return block_parameters(blocks, ramp["own_cap_f"], ramp["delay_s"])
+    delays = {name: read_figures(folder / f"model_delay_{name}.log", DELAY_FIGURES) for name, _ in DELAY_RAMPS}
+    return fitted_parameters(blocks, ramp, delays)
+
+
+def delay_lines(folder, params):
+    """Each ramp of the fit with the fit's residual, then the residual at the 10 pF lock ramp."""
+    folder = pathlib.Path(folder)
+    lines = []
+    for name, _ in DELAY_RAMPS:
+        run = read_figures(folder / f"model_delay_{name}.log", DELAY_FIGURES)
+        residual = run["delay_s"] - delay(params, run["slope_v_per_s"])
+        lines.append(f"delay ramp {name}: code {run['code']:g}, slope {run['slope_v_per_s'] * 1e-6:.4g} V/us, "
+                     f"delay {run['delay_s'] * 1e9:.3f} ns, fit residual {residual * 1e9:+.3f} ns")
+    ramp = read_figures(folder / "model_ramp.log", RAMP_FIGURES)
+    residual = ramp["delay_s"] - delay(params, ramp["slope_a_v_per_s"])
+    lines.append(f"delay at the 10 pF lock ramp (code {ramp['code_a']:g}, slope "
+                 f"{ramp['slope_a_v_per_s'] * 1e-6:.4g} V/us, not in the fit): {ramp['delay_s'] * 1e9:.3f} ns")
+    lines.append(f"delay_lock_residual_ns = {residual * 1e9:.6g}")
+    return lines
 
 
 def ramp_check(folder, params):
@@ -591,7 +714,7 @@ def noise_estimate(runner, params, code, c_sense=C_LOCK_F, c_par=C_PAR_F):
     This is an estimate. ngspice's devices are silent in a transient, so the figure comes from
     the small-signal noise of the first stage and of the ladder with the node capacitance.
     """
-    values = {"INCLUDES": runner.includes(("slitau_ladder", "slitau_core")),
+    values = {"INCLUDES": runner.includes(("slitau_ladders", "slitau_core")),
               "TRIP_V": f"{params.trip_frac * params.vdd_v:.9g}", "STAGE": runner.first_stage_node()}
     values.update(code_bits(code))
     figures = runner.run("noise", values, ["stage_gain", "stage_noise_v", "sense_noise_v", "stage_v", "sense_v"])
@@ -619,16 +742,20 @@ def noise_estimate(runner, params, code, c_sense=C_LOCK_F, c_par=C_PAR_F):
 
 # Transistor conversion
 
-def transistor_pulse_s(runner, code):
-    """pwm_a width of one conversion of the analog top with 10 pF and 2 pF on both branches."""
-    values = {"INCLUDES": runner.includes(BLOCK_CELLS + ("slitau_afe",))}
+def transistor_pulse_s(runner, code, c_sense=C_LOCK_F, label="conversion"):
+    """pwm_a width of one conversion of the analog top with c_sense and 2 pF on both branches."""
+    values = {"INCLUDES": runner.includes(BLOCK_CELLS + ("slitau_afe",)), "SENSOR": f"{c_sense:.6g}"}
     values.update(code_bits(code))
-    figures = runner.run("conversion", values, ["width_a_s", "width_b_s", "on_time_s"])
+    figures = runner.run("conversion", values, ["width_a_s", "width_b_s", "on_time_s"], label=label)
     width, on_time = figures["width_a_s"], figures["on_time_s"]
     if not 0 < width < on_time - LOCK_MARGIN_S:
-        raise ModelError(f"{runner.workdir / 'model_conversion.log'}: pwm_a width {width:.6g} s does not end "
+        raise ModelError(f"{runner.workdir / ('model_' + label + '.log')}: pwm_a width {width:.6g} s does not end "
                          f"inside the on-time of {on_time:.6g} s")
     return width
+
+
+def error_pct(model_s, transistors_s):
+    return 100 * (model_s - transistors_s) / transistors_s
 
 
 # Command bench
@@ -652,7 +779,9 @@ def parameter_lines(params, code):
         f"c_own_ff = {params.own_cap_f * 1e15:.6g}",
         f"c_share_ff = {share * 1e15:.6g}",
         f"trip_frac = {params.trip_frac:.6g}",
-        f"delay_ns = {params.delay_s * 1e9:.6g}",
+        f"delay_fixed_ns = {params.delay_s * 1e9:.6g}",
+        f"delay_slope_ns = {params.delay_slope_s * 1e9:.6g}",
+        f"delay_power = {params.delay_power:.6g}",
     ]
 
 
@@ -679,12 +808,27 @@ def bench(environment):
         rows, settle = trajectory(params, c_sense)
         lines.append(trajectory_line(f"trajectory {sensor_name(c_sense)}", rows, settle))
     lines.append(f"lock_code_10p = {code}")
+    for table_code in C_OWN_CODES:
+        own = params.own_cap_f + ladder_share_f(params, table_code, C_LOCK_F + C_PAR_F + params.own_cap_f)
+        lines.append(f"c_own_code{table_code}_ff = {own * 1e15:.6g}")
+
+    lines += delay_lines(runner.workdir, params)
 
     model = pulse_s(params, code, C_LOCK_F)
     transistors = transistor_pulse_s(runner, code)
     lines.append(f"tpw_model_ns = {model * 1e9:.6g}")
     lines.append(f"tpw_transistor_ns = {transistors * 1e9:.6g}")
-    lines.append(f"tpw_error_pct = {100 * (model - transistors) / transistors:.6g}")
+    lines.append(f"tpw_error_pct = {error_pct(model, transistors):.6g}")
+
+    # the ends of the range: 2 pF at code 1, 2 and 50 pF at their lock codes
+    checks = [("code1", CODE_FIRST, 2e-12)]
+    checks += [(sensor_name(c_sense), final_code(params, c_sense), c_sense) for c_sense in (2e-12, 50e-12)]
+    for name, check_code_value, c_sense in checks:
+        model = pulse_s(params, check_code_value, c_sense)
+        transistors = transistor_pulse_s(runner, check_code_value, c_sense, label=f"conversion_{name}")
+        lines.append(f"{sensor_name(c_sense)} at code {check_code_value}: model {model * 1e9:.2f} ns, "
+                     f"transistors {transistors * 1e9:.2f} ns")
+        lines.append(f"tpw_error_{name}_pct = {error_pct(model, transistors):.6g}")
 
     noise = noise_estimate(runner, params, code)
     lines.append(f"sense-node noise {noise.sense_noise_v * 1e6:.2f} uV against {noise.kt_c_v * 1e6:.2f} uV of kT/C, "

@@ -1,10 +1,11 @@
 """Pulse extractor for Slitau bench waveforms (ngspice wrdata files)."""
 
 import argparse
-import re
 import dataclasses
 import glob
+import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -24,6 +25,21 @@ T_ON_TOLERANCE = 20e-9
 SWING_LOW = 0.10
 SWING_HIGH = 0.90
 RAIL_MARGIN = 0.25
+PERIOD_NOMINAL = 10e-6
+DUTY_SKEW = 0.02
+STEP_TOLERANCE = 1e-3
+CODE_TAIL = 1e-6
+CLOCK_PERIOD = 10e-9
+COUNT_SLACK = 1e-9
+CLIP_ZONE = 50e-9
+WINDOW_SAMPLES = 500
+TARGET_SAMPLES = 400
+CODE_LOW = 2
+CODE_HIGH = 63
+DEAD_BAND_EIGHTHS = 5
+TRIP_SHARE = 0.9
+BYTE_ORDER_MARKS = ((b"\xef\xbb\xbf", "UTF-8"), (b"\xff\xfe", "UTF-16 little-endian"),
+                    (b"\xfe\xff", "UTF-16 big-endian"))
 
 
 class PulseError(ValueError):
@@ -68,6 +84,13 @@ def read_text(path):
         raw = handle.read()
     if not raw:
         raise PulseError(f"{path}: empty file, no header and no data")
+
+    # wrdata never writes a byte-order mark, and a decoded one hides in the first header name.
+    for mark, encoding in BYTE_ORDER_MARKS:
+        if raw.startswith(mark):
+            raise PulseError(
+                f"{path}: line 1 starts with a {encoding} byte-order mark, which wrdata never writes "
+                f"(file saved again by an editor or another tool?)")
     try:
         text = raw.decode("utf-8")
     except UnicodeDecodeError as error:
@@ -199,10 +222,34 @@ def check_levels(wave, vdd, swinging, steady=()):
                 f"{SWING_HIGH * 100:.0f} % of --vdd {vdd:g} V)")
 
 
-def find_conversions(wave, vdd):
+def check_steps(wave, max_step):
+    """No time step beyond the deck's largest, so no rows are missing."""
+    if max_step is None:
+        return
+    if max_step <= 0:
+        raise PulseError(f"{wave.path}: --max-step must be positive, got {max_step!r}")
+    steps = np.diff(wave.time)
+    wide = np.nonzero(steps > max_step * (1 + STEP_TOLERANCE))[0]
+    if wide.size:
+        first = int(wide[0])
+        raise PulseError(
+            f"{wave.path}: time step of {steps[first] * 1e9:.4g} ns from {wave.time[first] * 1e6:.6g} us to "
+            f"{wave.time[first + 1] * 1e6:.6g} us, larger than the bench's largest step of "
+            f"{max_step * 1e9:.4g} ns ({wide.size} such gaps; rows missing?)")
+
+
+def find_conversions(wave, vdd, name="ex"):
     level = vdd / 2
-    rises = wave.crossings("ex", level, True)
-    falls = wave.crossings("ex", level, False)
+    label = normalize_name(name)
+
+    # Every bench starts with en low, so the excitation starts in its off-phase.
+    if wave.signal(name)[0] >= level:
+        raise PulseError(
+            f"{wave.path}: signal '{label}' is high at the start of the file, where the excitation is still "
+            f"in its off-phase (ex inverted, on-phase levels reversed?)")
+
+    rises = wave.crossings(name, level, True)
+    falls = wave.crossings(name, level, False)
     found = []
     for rise in rises:
         later = falls[falls > rise]
@@ -213,10 +260,27 @@ def find_conversions(wave, vdd):
     for conversion in found:
         if abs(conversion.t_on - T_ON_NOMINAL) > T_ON_TOLERANCE:
             raise PulseError(
-                f"{wave.path}: signal 'ex' is high for {conversion.t_on * 1e6:.6g} us in on-phase "
+                f"{wave.path}: signal '{label}' is high for {conversion.t_on * 1e6:.6g} us in on-phase "
                 f"{conversion.number}, not {T_ON_NOMINAL * 1e6:g} us within {T_ON_TOLERANCE * 1e9:g} ns "
-                f"(wrong time scale?)")
+                f"({on_phase_cause(rises, conversion, label)})")
     return found
+
+
+def on_phase_cause(rises, conversion, label):
+    """Tell a wrong time scale from a column that is not the excitation at all."""
+    if rises.size < 2:
+        return "wrong time scale, or not the excitation?"
+    period = float(np.median(np.diff(rises)))
+    duty = conversion.t_on / period
+    if abs(period - PERIOD_NOMINAL) <= T_ON_TOLERANCE:
+        if abs(duty - T_ON_NOMINAL / PERIOD_NOMINAL) < DUTY_SKEW:
+            return "its period is right, so an edge of the excitation is late or early"
+        return (f"it rises every {period * 1e6:.4g} us but does not look like the 100 kHz excitation, "
+                f"with its 50 % duty cycle (a pwm signal saved as '{label}'?)")
+    if abs(duty - T_ON_NOMINAL / PERIOD_NOMINAL) < DUTY_SKEW:
+        return f"its period is {period * 1e6:.6g} us, not {PERIOD_NOMINAL * 1e6:g} us: wrong time scale?"
+    return (f"its period is {period * 1e6:.6g} us and its duty cycle {duty * 100:.1f} %: "
+            f"not the excitation, or a wrong time scale?")
 
 
 def expect_conversions(wave, found, count, what):
@@ -268,6 +332,126 @@ def sample_code(wave, prefix, when, vdd):
 
 def final_code(wave, prefix, vdd):
     return sample_code(wave, prefix, wave.time[-1], vdd)
+
+
+def code_rows(wave, found, vdd):
+    """Codes and pulses of every conversion, a missing pulse as None."""
+    rows = []
+    for conversion in found:
+        rows.append({
+            "conversion": conversion,
+            "code_a": sample_code(wave, "ca", conversion.middle, vdd),
+            "code_b": sample_code(wave, "cb", conversion.middle, vdd),
+            "pulse_a": measure_pulse(wave, "pwm_a", conversion, vdd),
+            "pulse_b": measure_pulse(wave, "pwm_b", conversion, vdd),
+        })
+    return rows
+
+
+def check_tail(wave, found):
+    """The file must reach past the code update that follows the last conversion."""
+    last_fall = found[-1].fall
+    tail = float(wave.time[-1]) - last_fall
+    if tail < CODE_TAIL:
+        raise PulseError(
+            f"{wave.path}: file ends {tail * 1e6:.4g} us after the last ex fall at {last_fall * 1e6:.6g} us, "
+            f"before the code update that follows it ({CODE_TAIL * 1e6:g} us needed; file cut short?)")
+
+
+def codes_after(wave, rows, vdd):
+    """Code pairs that follow each conversion: the next one's, and at the end of the file for the last."""
+    after = [(row["code_a"], row["code_b"]) for row in rows[1:]]
+    after.append((final_code(wave, "ca", vdd), final_code(wave, "cb", vdd)))
+    return after
+
+
+# Range logic rule
+
+def update_code(code, count, clipped):
+    """The range logic's next code, in its own integer arithmetic."""
+    if clipped:
+        return max(code // 2, 1)
+    quotient, remainder = divmod(code * 8 * TARGET_SAMPLES, max(count, 1))
+    scaled = 8 * code
+    if quotient >= scaled:
+        inside = quotient - scaled < DEAD_BAND_EIGHTHS
+    else:
+        inside = (scaled - quotient < DEAD_BAND_EIGHTHS
+                  or (scaled - quotient == DEAD_BAND_EIGHTHS and remainder > 0))
+    moved = code if inside else min((quotient + 4) >> 3, CODE_HIGH)
+    return max(moved, CODE_LOW)
+
+
+def logic_readings(pulse, conversion):
+    """Counts and clip flags that the logic can have taken from one pulse.
+
+    The logic counts synchronised 10 ns samples, so a width of w periods counts floor(w) or ceil(w),
+    and we allow 1 ns more for the driver and bridge delays. Its window closes about 20 ns (the d_cosim
+    delay plus the drivers) before ex falls, so a pulse ending within CLIP_ZONE of the fall may be
+    taken as a clip.
+    """
+    if pulse is None:
+        return [(0, False)]
+    if pulse.clipped:
+        return [(WINDOW_SAMPLES, True)]
+    samples = pulse.width / CLOCK_PERIOD
+    slack = 1 + COUNT_SLACK / CLOCK_PERIOD
+    low = max(0, math.floor(samples - slack) + 1)
+    high = min(WINDOW_SAMPLES, math.ceil(samples + slack) - 1)
+    readings = [(count, False) for count in range(low, high + 1)]
+    if pulse.fall > conversion.fall - CLIP_ZONE:
+        readings.append((WINDOW_SAMPLES, True))
+    return readings
+
+
+def describe_reading(branch, pulse, readings):
+    if pulse is None:
+        return f"no pulse on pwm_{branch} (count 0)"
+    counts = sorted({count for count, clipped in readings if not clipped})
+    text = f"pwm_{branch} {pulse.width * 1e6:.4f} us"
+    if counts:
+        text += f" (count {counts[0]} to {counts[-1]}" + (", or a clip)" if any(c for _, c in readings) else ")")
+    else:
+        text += " (clipped)"
+    return text
+
+
+def check_code_rule(wave, rows, after, diff):
+    """Every code after a conversion must follow from that conversion's pulses by the range logic's rule.
+
+    This is also what shows that d_cosim lost no code change on its way to the analog side.
+    """
+    for row, (next_a, next_b) in zip(rows, after):
+        conversion = row["conversion"]
+        readings_a = logic_readings(row["pulse_a"], conversion)
+        readings_b = logic_readings(row["pulse_b"], conversion)
+        if diff and row["code_a"] != row["code_b"]:
+            raise PulseError(
+                f"{wave.path}: conversion {conversion.number}: code_a {row['code_a']} and code_b {row['code_b']} "
+                f"differ, though both branches take one code in differential mode (a code change lost on its "
+                f"way from the logic, or code bits swapped?)")
+        if diff:
+            shared = {update_code(row["code_a"], max(count_a, count_b), clip_a or clip_b)
+                      for count_a, clip_a in readings_a for count_b, clip_b in readings_b}
+            checks = [("a", row["code_a"], next_a, shared), ("b", row["code_a"], next_b, shared)]
+            given = (f"the larger of {describe_reading('a', row['pulse_a'], readings_a)} and "
+                     f"{describe_reading('b', row['pulse_b'], readings_b)}")
+        else:
+            checks = [
+                ("a", row["code_a"], next_a, {update_code(row["code_a"], *reading) for reading in readings_a}),
+                ("b", row["code_b"], next_b, {update_code(row["code_b"], *reading) for reading in readings_b}),
+            ]
+        for branch, code, next_code, allowed in checks:
+            if next_code in allowed:
+                continue
+            if not diff:
+                given = describe_reading(branch, row[f"pulse_{branch}"],
+                                         readings_a if branch == "a" else readings_b)
+            listed = " or ".join(str(value) for value in sorted(allowed))
+            raise PulseError(
+                f"{wave.path}: conversion {conversion.number}: code_{branch} goes from {code} to {next_code}, "
+                f"but the range logic's rule gives {listed} from {given} (a code change lost on its way "
+                f"from the logic, or code bits swapped?)")
 
 
 @dataclasses.dataclass
@@ -358,12 +542,14 @@ def judge_lock(codes, code_after_last, pulse, conversion):
     return settle, reasons
 
 
-def lock(path, vdd, diff, conversions=10):
+def lock(path, vdd, diff, conversions=10, max_step=None, rule=True):
     check_count(path, "--conversions", conversions)
     wave = read_waveform(path)
     check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b"), ("pwm_diff",) + CODE_SIGNALS)
     found = find_conversions(wave, vdd)
+    check_steps(wave, max_step)
     expect_conversions(wave, found, conversions, "lock")
+    check_tail(wave, found)
 
     rows = []
     for conversion in found:
@@ -374,8 +560,10 @@ def lock(path, vdd, diff, conversions=10):
             "pulse_a": require_pulse(wave, "pwm_a", conversion, vdd),
             "pulse_b": require_pulse(wave, "pwm_b", conversion, vdd),
         })
-    after_a = final_code(wave, "ca", vdd)
-    after_b = final_code(wave, "cb", vdd)
+    after = codes_after(wave, rows, vdd)
+    after_a, after_b = after[-1]
+    if rule:
+        check_code_rule(wave, rows, after, diff)
     codes_a = [row["code_a"] for row in rows]
     codes_b = [row["code_b"] for row in rows]
     last = rows[-1]
@@ -435,9 +623,15 @@ def lock(path, vdd, diff, conversions=10):
 
 # Measured conversions after lock
 
-def measured_rows(wave, vdd, conversions, measured, what):
+def measured_rows(wave, vdd, conversions, measured, what, rule, max_step):
     found = find_conversions(wave, vdd)
+    check_steps(wave, max_step)
     expect_conversions(wave, found, conversions, what)
+    check_tail(wave, found)
+    if rule:
+        every = code_rows(wave, found, vdd)
+        check_code_rule(wave, every, codes_after(wave, every, vdd), diff=True)
+
     rows = []
     for conversion in found[-measured:]:
         row = {
@@ -468,11 +662,11 @@ def check_measured(path, conversions, measured):
         raise PulseError(f"{path}: --measured {measured} is more than --conversions {conversions}")
 
 
-def offset(path, vdd, measured=2, conversions=7):
+def offset(path, vdd, measured=2, conversions=7, max_step=None, rule=True):
     check_measured(path, conversions, measured)
     wave = read_waveform(path)
     check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b"), CODE_SIGNALS)
-    rows = measured_rows(wave, vdd, conversions, measured, "offset")
+    rows = measured_rows(wave, vdd, conversions, measured, "offset", rule, max_step)
     widths_a = np.array([row["pulse_a"].width for row in rows])
     widths_b = np.array([row["pulse_b"].width for row in rows])
     mean_a, mean_b = widths_a.mean(), widths_b.mean()
@@ -500,17 +694,63 @@ def rising_through(wave, name, level, conversion):
     return float(found[0])
 
 
-def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, measured=2, conversions=7):
+def reference_conversions(wave, vdd, found, suffix):
+    """On-phases of a reference instance, which runs on the same exc as the main one."""
+    name = f"ex_{suffix}"
+    own = find_conversions(wave, vdd, name)
+    if len(own) != len(found):
+        raise PulseError(
+            f"{wave.path}: signal '{name}' has {len(own)} complete on-phases and 'ex' has {len(found)} "
+            f"(not on the same exc?)")
+    for mine, main in zip(own, found):
+        if abs(mine.rise - main.rise) > EDGE_LEAD:
+            raise PulseError(
+                f"{wave.path}: signal '{name}' rises {(mine.rise - main.rise) * 1e9:.1f} ns from 'ex' in on-phase "
+                f"{main.number} (not on the same exc?)")
+    return own
+
+
+def node_capacitance(wave, vdd, branch, reference, step, cstep):
+    """C_node of one branch from the reference instances at cnom and cnom + cstep.
+
+    Both sense nodes are timed at one level, 0.9 of the reference's trip voltage, from their own ex
+    rise. That level lies before the comparator moves, so its kickback stays out of the timing.
+    """
+    pulse = require_pulse(wave, f"pwm_{branch}_ref", reference, vdd)
+    if pulse.clipped:
+        raise PulseError(
+            f"{wave.path}: signal 'pwm_{branch}_ref' is clipped in measured conversion {reference.number}")
+    level = TRIP_SHARE * float(wave.value_at(f"sense_{branch}_ref", pulse.fall))
+    time_ref = rising_through(wave, f"sense_{branch}_ref", level, reference) - reference.rise
+    time_step = rising_through(wave, f"sense_{branch}_step", level, step) - step.rise
+    if time_step <= time_ref:
+        raise PulseError(
+            f"{wave.path}: signal 'sense_{branch}_step' reaches {level:.4f} V {(time_ref - time_step) * 1e9:.2f} ns "
+            f"before 'sense_{branch}_ref' in conversion {reference.number}, though its sensor is "
+            f"{cstep * 1e15:.4g} fF larger (columns swapped?)")
+    return cstep * time_ref / (time_step - time_ref), level
+
+
+def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, cstep=0.5e-12, measured=2, conversions=7, max_step=None,
+                rule=True):
     if dc == 0:
         raise PulseError(f"{path}: sensitivity needs a nonzero --dc")
+    if cstep <= 0:
+        raise PulseError(f"{path}: --cstep must be positive, got {cstep!r}")
     check_measured(path, conversions, measured)
     wave = read_waveform(path)
-    check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b"), ("pwm_diff", "sense_a", "sense_b") + CODE_SIGNALS)
-    rows = measured_rows(wave, vdd, conversions, measured, "sensitivity")
+    check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b", "ex_ref", "ex_step", "pwm_a_ref", "pwm_b_ref"),
+                 ("pwm_diff", "sense_a", "sense_b", "sense_a_ref", "sense_b_ref", "sense_a_step", "sense_b_step")
+                 + CODE_SIGNALS)
+    rows = measured_rows(wave, vdd, conversions, measured, "sensitivity", rule, max_step)
+    found = find_conversions(wave, vdd)
+    references = reference_conversions(wave, vdd, found, "ref")
+    steps = reference_conversions(wave, vdd, found, "step")
     c_a = cnom + dc / 2
     c_b = cnom - dc / 2
 
-    deltas, means, skews, owns = [], [], [], []
+    deltas, means, skews, fits = [], [], [], []
+    nodes = {"a": [], "b": []}
     lines = []
     for row in rows:
         conversion = row["conversion"]
@@ -527,8 +767,15 @@ def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, measured=2, conversions=
         means.append((pulse_a.width + pulse_b.width) / 2)
         skews.append(width - abs(pulse_a.fall - pulse_b.fall))
 
-        # Own node capacitance from the sense ramps
-        reference = float(wave.value_at("sense_b", pulse_b.fall))
+        # Node capacitance of each branch, from the reference instances at the same code
+        index = conversion.number - 1
+        levels = {}
+        for branch in ("a", "b"):
+            node, levels[branch] = node_capacitance(wave, vdd, branch, references[index], steps[index], cstep)
+            nodes[branch].append(node)
+
+        # In-run fit from the two ramps of the dC run, as a cross-check
+        reference = TRIP_SHARE * float(wave.value_at("sense_b", pulse_b.fall))
         time_a = rising_through(wave, "sense_a", reference, conversion) - conversion.rise
         time_b = rising_through(wave, "sense_b", reference, conversion) - conversion.rise
         slope = (time_a - time_b) / (c_a - c_b)
@@ -536,37 +783,49 @@ def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, measured=2, conversions=
             raise PulseError(
                 f"{path}: signals 'sense_a' and 'sense_b' cross {reference:.4f} V in the wrong order for "
                 f"dc {dc:.4g} F in conversion {conversion.number}")
-        own = time_b / slope - c_b - cpar
-        owns.append(own)
+        fit = time_b / slope - c_b - cpar
+        fits.append(fit)
 
         lines.append(
             f"conversion {conversion.number}: code {row['code_a']} tpw_a {pulse_a.width * 1e6:.4f} us "
             f"tpw_b {pulse_b.width * 1e6:.4f} us dt {sign * width * 1e9:.3f} ns "
-            f"vref {reference:.4f} V c_own {own * 1e15:.1f} fF")
+            f"c_node_a {nodes['a'][-1] * 1e15:.1f} fF at {levels['a']:.4f} V "
+            f"c_node_b {nodes['b'][-1] * 1e15:.1f} fF at {levels['b']:.4f} V "
+            f"c_own_fit {fit * 1e15:.1f} fF at {reference:.4f} V")
 
-    delta, mean, own = np.mean(deltas), np.mean(means), np.mean(owns)
-    node = cnom + cpar + own
+    node_a, node_b = np.mean(nodes["a"]), np.mean(nodes["b"])
+    node = (node_a + node_b) / 2
+    own = node - cnom - cpar
+    delta, mean = np.mean(deltas), np.mean(means)
     gain_error = 100 * ((delta / mean) / (dc / node) - 1)
     figures = {
         "gain_error_pct": float(gain_error),
         "diff_skew_ns": float(np.mean(skews) * 1e9),
         "c_own_ff": float(own * 1e15),
+        "c_node_a_ff": float(node_a * 1e15),
+        "c_node_b_ff": float(node_b * 1e15),
+        "c_own_fit_ff": float(np.mean(fits) * 1e15),
     }
     return Result(figures, lines, {"rows": rows})
 
 
 # Supply power
 
-def power(path, vdd, supply="i(vdda)", first=6, last=8, conversions=8):
+def power(path, vdd, supply="i(vdda)", first=6, last=8, conversions=8, diff=0, max_step=None, rule=True):
     check_count(path, "--conversions", conversions)
     if first < 1 or last < first or last > conversions:
         raise PulseError(
             f"{path}: power window {first} to {last} is not a range within {conversions} conversions")
     wave = read_waveform(path)
-    check_levels(wave, vdd, ("ex",))
+    check_levels(wave, vdd, ("ex",), ("pwm_a", "pwm_b") + CODE_SIGNALS if rule else ())
     found = find_conversions(wave, vdd)
+    check_steps(wave, max_step)
     expect_conversions(wave, found, conversions, "power")
     current = wave.signal(supply)
+    check_tail(wave, found)
+    if rule:
+        rows = code_rows(wave, found, vdd)
+        check_code_rule(wave, rows, codes_after(wave, rows, vdd), diff)
 
     # The window ends where the next on-phase starts, so the run must reach that ex rise.
     rises = wave.crossings("ex", vdd / 2, True)
@@ -715,12 +974,14 @@ def parse_arguments(argv):
     command.add_argument("--vdd", type=float, required=True)
     command.add_argument("--diff", type=mode_value, required=True)
     command.add_argument("--conversions", type=int, default=10)
+    command.add_argument("--max-step", type=spice_value, required=True)
 
     command = kinds.add_parser("offset")
     command.add_argument("file")
     command.add_argument("--vdd", type=float, required=True)
     command.add_argument("--measured", type=int, default=2)
     command.add_argument("--conversions", type=int, default=7)
+    command.add_argument("--max-step", type=spice_value, required=True)
 
     command = kinds.add_parser("sensitivity")
     command.add_argument("file")
@@ -728,16 +989,20 @@ def parse_arguments(argv):
     command.add_argument("--dc", type=spice_value, required=True)
     command.add_argument("--cnom", type=spice_value, default=10e-12)
     command.add_argument("--cpar", type=spice_value, default=2e-12)
+    command.add_argument("--cstep", type=spice_value, default=0.5e-12)
     command.add_argument("--measured", type=int, default=2)
     command.add_argument("--conversions", type=int, default=7)
+    command.add_argument("--max-step", type=spice_value, required=True)
 
     command = kinds.add_parser("power")
     command.add_argument("file")
     command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--diff", type=mode_value, required=True)
     command.add_argument("--supply", default="i(vdda)")
     command.add_argument("--first", type=int, default=6)
     command.add_argument("--last", type=int, default=8)
     command.add_argument("--conversions", type=int, default=8)
+    command.add_argument("--max-step", type=spice_value, required=True)
 
     command = kinds.add_parser("linearity")
     command.add_argument("files", nargs="+")
@@ -751,15 +1016,15 @@ def run(arguments):
         where = arguments.file if arguments.kind != "linearity" else " ".join(arguments.files)
         raise PulseError(f"{where}: --vdd must be positive, got {arguments.vdd}")
     if arguments.kind == "lock":
-        return lock(arguments.file, arguments.vdd, arguments.diff, arguments.conversions)
+        return lock(arguments.file, arguments.vdd, arguments.diff, arguments.conversions, arguments.max_step)
     if arguments.kind == "offset":
-        return offset(arguments.file, arguments.vdd, arguments.measured, arguments.conversions)
+        return offset(arguments.file, arguments.vdd, arguments.measured, arguments.conversions, arguments.max_step)
     if arguments.kind == "sensitivity":
         return sensitivity(arguments.file, arguments.vdd, arguments.dc, arguments.cnom, arguments.cpar,
-                           arguments.measured, arguments.conversions)
+                           arguments.cstep, arguments.measured, arguments.conversions, arguments.max_step)
     if arguments.kind == "power":
         return power(arguments.file, arguments.vdd, arguments.supply, arguments.first, arguments.last,
-                     arguments.conversions)
+                     arguments.conversions, arguments.diff, arguments.max_step)
     return linearity(arguments.files, arguments.vdd)
 
 

@@ -49,7 +49,7 @@ def test_block_values_and_status():
     assert row(lines, "| ex output resistance, high") == [
         "ex output resistance, high (exbuf.r_out_high_ohm)", "Ω", "≤ 500", "355.2", "278.1", "met"]
     assert row(lines, "| comparator fixed delay")[-3:] == ["19.2", "12.6", "missed at cold"]
-    assert row(lines, "| ladder distributed capacitance")[-3:] == ["321.2", "300", "missed at cold"]
+    assert row(lines, "| ladder distributed capacitance")[-3:] == ["321.2", "300", "met"]
     assert row(lines, "| ladder switch off leakage, 0.65")[-3:] == ["0.001816", "4.551", "missed at hot"]
     assert row(lines, "| ladder full scale")[-1] == "no budget"
 

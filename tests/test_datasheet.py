@@ -141,3 +141,49 @@ def test_template_marker_left_over_fails(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.render(template, {"ROWS": "x"})
     assert datasheet.render(template, {"ROWS": "x", "AREA": "1"}) == "x and 1\n"
+
+
+# Tables of the model's own capacitance and of the coefficients
+
+def write_log(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_own_capacitance_table_by_code_and_corner(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["c_own_code13_ff = 424.9", "c_own_code2_ff = 572.2", "noise_ff = 1.6"])
+    slow = write_log(tmp_path / "slow.log", ["c_own_code2_ff = 590.4", "c_own_code13_ff = 440.0"])
+    table = datasheet.own_capacitance_table({"slow": slow, "typ": typ}).splitlines()
+    assert table[0] == "| Code | typ, fF | slow, fF |"
+    assert table[2] == "| 2 | 572 | 590 |"
+    assert table[3] == "| 13 | 425 | 440 |"
+
+
+def test_own_capacitance_table_needs_the_same_codes(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["c_own_code13_ff = 424.9", "c_own_code2_ff = 572.2"])
+    slow = write_log(tmp_path / "slow.log", ["c_own_code13_ff = 440.0"])
+    with pytest.raises(datasheet.DatasheetError, match="differ"):
+        datasheet.own_capacitance_table({"typ": typ, "slow": slow})
+
+
+def test_own_capacitance_table_without_figures_fails(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["noise_ff = 1.6"])
+    with pytest.raises(datasheet.DatasheetError, match="no c_own_codeN_ff"):
+        datasheet.own_capacitance_table({"typ": typ})
+
+
+def test_coefficient_table_signs_and_corners(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["tpw_ns = 3985.5", "supply_coeff_pct_per_v = 39.737",
+                                           "temp_coeff_ppm_per_k = -880.93"])
+    fast = write_log(tmp_path / "fast.log", ["tpw_ns = 4001.2", "supply_coeff_pct_per_v = 12.5",
+                                            "temp_coeff_ppm_per_k = 140.2"])
+    table = datasheet.coefficient_table({"fast": fast, "typ": typ}).splitlines()
+    assert table[0] == "| Figure | Unit | typ | fast |"
+    assert table[3] == "| Supply coefficient of T_pw | %/V | +39.7 | +12.5 |"
+    assert table[4] == "| Temperature coefficient of T_pw | ppm/K | -881 | +140 |"
+
+
+def test_coefficient_table_with_a_figure_missing_fails(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["tpw_ns = 3985.5", "supply_coeff_pct_per_v = 39.737"])
+    with pytest.raises(datasheet.DatasheetError, match="temp_coeff_ppm_per_k"):
+        datasheet.coefficient_table({"typ": typ})

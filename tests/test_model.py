@@ -207,10 +207,13 @@ def test_codes_stay_inside_two_to_sixty_three():
     assert model.update(40, 1, False)[0] == 63
 
 
-def test_lock_needs_three_hundred_counts():
-    # code 1 holds at either count (targets 1.338 and 1.333), and only 300 counts lock
+def test_code_one_never_locks():
+    # code 1 holds its target (1.338 and 1.333) inside the band, but the clamp moves it to 2
     assert model.update(1, 299, False) == (2, True, False)
-    assert model.update(1, 300, False) == (2, True, True)
+    assert model.update(1, 300, False) == (2, True, False)
+    # at code 2 the band starts at 305 counts, where the code holds and locks
+    assert model.update(2, 304, False) == (3, False, False)
+    assert model.update(2, 305, False) == (2, True, True)
 
 
 # Trajectories
@@ -271,6 +274,7 @@ def test_parameters_refuse_nan():
 
 @pytest.mark.parametrize("changes", [
     {"trip_frac": 1.0}, {"trip_frac": 0.0}, {"switch_on_ohm": -1.0}, {"delay_s": 6e-6},
+    {"delay_power": 0.0}, {"delay_power": 1.5}, {"delay_slope_s": -1e-9}, {"delay_s": float("inf")},
     {"segment_ohm": (1.0,) * 5}, {"segment_ohm": (0.0,) * 6}, {"ladder_cap_f": (0.0,) * 7},
     {"vdd_v": 0.0}, {"buffer_out_ohm": "308"},
 ])
@@ -279,9 +283,12 @@ def test_parameters_refuse_out_of_range(changes):
         dataclasses.replace(typical(), **changes)
 
 
-def characterisation_folder(tmp_path, blocks, ramp):
+def characterisation_folder(tmp_path, blocks, ramp, delays=True):
     shutil.copy(CASES / blocks, tmp_path / "model_blocks.log")
     shutil.copy(CASES / ramp, tmp_path / "model_ramp.log")
+    if delays:
+        for name, _ in model.DELAY_RAMPS:
+            shutil.copy(CASES / f"model_delay_{name}_typ.txt", tmp_path / f"model_delay_{name}.log")
     return tmp_path
 
 
@@ -289,12 +296,67 @@ def test_characterisation_logs_give_the_parameters(tmp_path):
     folder = characterisation_folder(tmp_path, "model_blocks_typ.txt", "model_ramp_typ.txt")
     params = model.read_characterisation(folder)
     assert params.trip_frac == pytest.approx(0.649458)
-    assert params.delay_s == pytest.approx(23.536e-9)
-    assert params.own_cap_f == pytest.approx(132.464e-15)
+    assert params.own_cap_f == pytest.approx(132.44e-15)
     assert params.unit_ohm == pytest.approx(23.0e3, rel=1e-4)
     assert params.switch_on_ohm == pytest.approx(628.3, rel=1e-4)
-    # the typical corner's bench printed tpw_model_ns = 3976.12 at code 13
-    assert model.pulse_s(params, 13, 10e-12) == pytest.approx(3976.12e-9, rel=1e-5)
+    # the typical corner's bench printed these for the delay fit and tpw_model_ns = 3972.81 at code 13
+    assert params.delay_s == pytest.approx(-11.1686e-9, rel=1e-4)
+    assert params.delay_slope_s == pytest.approx(23.5645e-9, rel=1e-4)
+    assert params.delay_power == pytest.approx(0.17)
+    assert model.pulse_s(params, 13, 10e-12) == pytest.approx(3972.81e-9, rel=1e-5)
+    lines = model.delay_lines(folder, params)
+    assert lines[-1] == "delay_lock_residual_ns = 0.486151"
+
+
+def test_missing_delay_log_raises(tmp_path):
+    folder = characterisation_folder(tmp_path, "model_blocks_typ.txt", "model_ramp_typ.txt")
+    (folder / "model_delay_slow_50p.log").unlink()
+    with pytest.raises(OSError):
+        model.read_characterisation(folder)
+
+
+# Delay fit
+
+def delay_points(fixed, term, power, slopes):
+    return [(slope, fixed + term * (1e6 / slope) ** power) for slope in slopes]
+
+
+@pytest.mark.parametrize("fixed, term, power", [(5e-9, 10e-9, 0.5), (-11e-9, 23.5e-9, 0.17), (2e-9, 4e-9, 1.0)])
+def test_delay_fit_recovers_a_known_law(fixed, term, power):
+    slopes = (3.2e6, 1.2e6, 0.29e6, 0.027e6)
+    found = model.fit_delay(delay_points(fixed, term, power, slopes))
+    assert found == pytest.approx((fixed, term, power), rel=1e-6, abs=1e-15)
+
+
+def test_delay_fit_slope_term_grows_for_slow_ramps():
+    params = dataclasses.replace(typical(), delay_s=5e-9, delay_slope_s=10e-9, delay_power=0.5)
+    assert model.delay(params, 1e6) == pytest.approx(15e-9)
+    assert model.delay(params, 0.01e6) == pytest.approx(105e-9)
+    assert model.delay(params, 100e6) == pytest.approx(6e-9)
+
+
+def test_delay_fit_order_of_the_ramps_does_not_matter():
+    points = delay_points(5e-9, 10e-9, 0.5, (3.2e6, 1.2e6, 0.29e6, 0.027e6))
+    assert model.fit_delay(points) == pytest.approx(model.fit_delay(points[::-1]))
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(1e6, 1e-8), (0.1e6, 2e-8)], "at least 3 ramps"),
+    ([(1e6, 1e-8), (0.8e6, 2e-8), (0.5e6, 3e-8)], "slopes span only"),
+    ([(1e6, 1e-8), (0.1e6, float("nan")), (0.01e6, 3e-8)], "unusable"),
+    ([(1e6, 1e-8), (-0.1e6, 2e-8), (0.01e6, 3e-8)], "unusable"),
+])
+def test_delay_fit_refuses_bad_ramps(points, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.fit_delay(points)
+
+
+def test_pulse_takes_the_delay_at_its_own_slope():
+    params = ideal(delay_s=2e-9, delay_slope_s=10e-9, delay_power=1.0)
+    tau = 13 * UNIT * 12e-12
+    slope = 1.2 * (1 - 0.65) / tau
+    expected = tau * math.log(1 / 0.35) + 2e-9 + 10e-9 * 1e6 / slope
+    assert model.pulse_s(params, 13, 10e-12, c_par=2e-12) == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("blocks, ramp, message", [
@@ -377,7 +439,7 @@ def test_ramp_check_reads_the_deck_code(tmp_path):
     params = model.read_characterisation(folder)
     code, deck, predicted = model.ramp_check(folder, params)
     assert code == 13
-    assert deck == pytest.approx(3.95191e-6)
+    assert deck == pytest.approx(3.94927e-6)
     assert predicted == pytest.approx(deck, rel=2e-3)
 
 
@@ -396,8 +458,8 @@ def test_trajectories_beside_lock_runs(tmp_path):
     folder, lock = typ_model_and_lock_run(tmp_path, "lock/typ_csense_2p_diff_0.0")
     lines = model.trajectories([folder], tmp_path / "lock")
     assert lines[0].startswith("== typ: model from")
-    assert lines[1] == ("   2p model      : codes 1 25 37 39 39 39 39 39 39 39 "
-                        "fill 3.1 53.8 76.6 80.9 80.9 80.9 80.9 80.9 80.9 80.9 % settle 3")
+    assert lines[1] == ("   2p model      : codes 1 29 37 39 39 39 39 39 39 39 "
+                        "fill 2.8 62.4 76.6 80.9 80.9 80.9 80.9 80.9 80.9 80.9 % settle 3")
     assert lines[2].startswith("   2p transistors: codes 1 31 37 39 38 38 38 38 38 38 fill 2.7 67.1")
     assert lines[2].endswith(f"% settle 4 ({lock})")
     assert lines[4] == f" 3.3p transistors: no run in {tmp_path / 'lock'}"

@@ -141,14 +141,14 @@ def cli_fails(argv, message, capsys):
 # Known pulse train
 
 def test_known_pulse_train(tmp_path):
-    path = train([1.0 * US, 2.5 * US, 4.0 * US], [0.8 * US, 2.0 * US, 3.9 * US],
+    path = train([1.4 * US, 2.4 * US, 4.0 * US], [1.0 * US, 3.2 * US, 3.9 * US],
                  [1, 3, 5], [1, 4, 5], 5, 5).write(tmp_path / "train.txt")
     result = pulses.lock(path, VDD, diff=0, conversions=3)
     rows = result.details["rows"]
 
     assert [row["code_a"] for row in rows] == [1, 3, 5]
     assert [row["code_b"] for row in rows] == [1, 4, 5]
-    for row, width_a, width_b in zip(rows, [1.0, 2.5, 4.0], [0.8, 2.0, 3.9]):
+    for row, width_a, width_b in zip(rows, [1.4, 2.4, 4.0], [1.0, 3.2, 3.9]):
         assert row["conversion"].t_on == pytest.approx(T_ON, abs=1e-12)
         assert row["pulse_a"].width == pytest.approx(width_a * US, abs=1e-12)
         assert row["pulse_b"].width == pytest.approx(width_b * US, abs=1e-12)
@@ -160,9 +160,10 @@ def test_known_pulse_train(tmp_path):
 
 
 def test_known_pulse_train_cli(tmp_path, capsys):
-    path = train([1.0 * US, 2.5 * US, 4.0 * US], [0.8 * US, 2.0 * US, 3.9 * US],
+    path = train([1.4 * US, 2.4 * US, 4.0 * US], [1.0 * US, 3.2 * US, 3.9 * US],
                  [1, 3, 5], [1, 4, 5], 5, 5).write(tmp_path / "train.txt")
-    assert pulses.main(["lock", str(path), "--vdd", "1.2", "--diff", "0", "--conversions", "3"]) == 0
+    assert pulses.main(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0",
+                        "--conversions", "3"]) == 0
     output = capsys.readouterr().out
 
     assert "conversion 3: code_a 5 code_b 5 tpw_a 4.000 us fill_a 80.0 %" in output
@@ -261,7 +262,7 @@ def test_wrong_conversion_count_fails(tmp_path):
 
 @pytest.mark.parametrize("name", ["garbled_field.txt", "ragged_row.txt"])
 def test_cli_fails_without_figures(name, capsys):
-    status = pulses.main(["lock", str(CASES / name), "--vdd", "1.2", "--diff", "0"])
+    status = pulses.main(["lock", str(CASES / name), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"])
     captured = capsys.readouterr()
     assert status != 0
     assert figure_lines(captured.out) == []
@@ -269,7 +270,7 @@ def test_cli_fails_without_figures(name, capsys):
 
 
 def test_cli_missing_file_fails(tmp_path, capsys):
-    status = pulses.main(["power", str(tmp_path / "absent.txt"), "--vdd", "1.2"])
+    status = pulses.main(["power", str(tmp_path / "absent.txt"), "--vdd", "1.2", "--diff", "0", "--max-step", "20n"])
     captured = capsys.readouterr()
     assert status != 0
     assert figure_lines(captured.out) == []
@@ -284,7 +285,7 @@ def test_cli_missing_file_fails(tmp_path, capsys):
 def test_damaged_bytes_fail(name, message, capsys):
     with pytest.raises(pulses.PulseError, match=message):
         pulses.read_waveform(CASES / name)
-    cli_fails(["lock", str(CASES / name), "--vdd", "1.2", "--diff", "0"], message, capsys)
+    cli_fails(["lock", str(CASES / name), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"], message, capsys)
 
 
 def test_whole_last_line_without_newline_fails(tmp_path):
@@ -326,10 +327,10 @@ def test_conversion_count_below_one_fails(tmp_path, count, capsys):
         pulses.power(path, VDD, conversions=count)
 
     option = ["--conversions", str(count)]
-    cli_fails(["lock", str(path), "--vdd", "1.2", "--diff", "0"] + option, message, capsys)
-    cli_fails(["offset", str(path), "--vdd", "1.2"] + option, message, capsys)
-    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--dc", "500f"] + option, message, capsys)
-    cli_fails(["power", str(path), "--vdd", "1.2"] + option, message, capsys)
+    cli_fails(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"] + option, message, capsys)
+    cli_fails(["offset", str(path), "--vdd", "1.2", "--max-step", "20n"] + option, message, capsys)
+    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", "--dc", "500f"] + option, message, capsys)
+    cli_fails(["power", str(path), "--vdd", "1.2", "--diff", "0", "--max-step", "20n"] + option, message, capsys)
 
 
 def test_measured_count_checked(tmp_path, capsys):
@@ -338,7 +339,7 @@ def test_measured_count_checked(tmp_path, capsys):
         pulses.offset(path, VDD, measured=0, conversions=3)
     with pytest.raises(pulses.PulseError, match=r"train\.txt: --measured 4 is more than --conversions 3"):
         pulses.offset(path, VDD, measured=4, conversions=3)
-    cli_fails(["offset", str(path), "--vdd", "1.2", "--conversions", "3", "--measured", "0"],
+    cli_fails(["offset", str(path), "--vdd", "1.2", "--max-step", "20n", "--conversions", "3", "--measured", "0"],
               r"train\.txt: --measured must be at least 1", capsys)
 
 
@@ -359,10 +360,10 @@ def scale_signals(factor, only=None):
 @pytest.mark.parametrize("name, change, message, command", [
     ("scaled.txt", scale_time(1e6),
      r"scaled\.txt: signal 'ex' is high for 5e\+06 us in on-phase 1, not 5 us within 20 ns",
-     ["lock", "--vdd", "1.2", "--diff", "0", "--conversions", "3"]),
+     ["lock", "--vdd", "1.2", "--max-step", "20n", "--diff", "0", "--conversions", "3"]),
     ("millivolts.txt", scale_signals(1000),
      r"millivolts\.txt: signal 'ex' spans 0 V to 1200 V, more than 25 % of --vdd 1\.2 V outside the rails",
-     ["offset", "--vdd", "1.2", "--conversions", "3"]),
+     ["offset", "--vdd", "1.2", "--max-step", "20n", "--conversions", "3"]),
 ])
 def test_rescaled_file_fails(tmp_path, capsys, name, change, message, command):
     path = rewrite(three_conversions(tmp_path, name), change)
@@ -396,7 +397,8 @@ def test_signals_short_of_the_logic_levels_fail(tmp_path, vdd, factor, capsys):
         pulses.lock(path, vdd, diff=0, conversions=3)
     with pytest.raises(pulses.PulseError, match=message):
         pulses.power(path, vdd, conversions=3, first=1, last=2)
-    cli_fails(["lock", str(path), "--vdd", str(vdd), "--diff", "0", "--conversions", "3"], message, capsys)
+    cli_fails(["lock", str(path), "--vdd", str(vdd), "--max-step", "20n", "--diff", "0", "--conversions", "3"],
+              message, capsys)
 
 
 def test_weak_pwm_fails(tmp_path):
@@ -421,17 +423,166 @@ def test_rail_margin(tmp_path, level, passes):
         data[:, names.index("cb3")] = level * VDD
     path = rewrite(three_conversions(tmp_path, "rail.txt"), set_bit)
     if passes:
-        assert pulses.lock(path, VDD, diff=0, conversions=3).figures["final_code_b"] == (9 if level > 0 else 1)
+        result = pulses.lock(path, VDD, diff=0, conversions=3, rule=False)
+        assert result.figures["final_code_b"] == (9 if level > 0 else 1)
     else:
         with pytest.raises(pulses.PulseError, match=r"rail\.txt: signal 'cb3' spans .* more than 25 %"):
-            pulses.lock(path, VDD, diff=0, conversions=3)
+            pulses.lock(path, VDD, diff=0, conversions=3, rule=False)
 
 
 def test_steady_code_bits_and_quiet_pwm_diff_pass(tmp_path):
     path = three_conversions(tmp_path)
-    result = pulses.lock(path, VDD, diff=0, conversions=3)
+    result = pulses.lock(path, VDD, diff=0, conversions=3, rule=False)
     assert result.figures["final_code_a"] == 9
     assert result.figures["off_phase_pulse_ns"] == 0.0
+
+
+# Damaged files
+
+def locking_train(end=None, codes_a=None):
+    """Ten conversions of a 10 pF sensor as the logic runs them: code 1, then 11, then 13 for good."""
+    widths = [0.36 * US, 3.38 * US] + [3.985 * US] * 8
+    codes = [1, 11] + [13] * 8
+    return train(widths, widths, codes_a or codes, codes, 13, 13, end=end)
+
+
+def test_locking_train_passes(tmp_path):
+    path = locking_train().write(tmp_path / "lock.txt")
+    result = pulses.lock(path, VDD, diff=0, max_step=20 * NS)
+    assert result.figures["settle_conversions"] == 2
+    assert result.figures["final_code_a"] == 13
+
+
+def swap_columns(first, second):
+    def change(names, data):
+        one, other = names.index(first), names.index(second)
+        data[:, [one, other]] = data[:, [other, one]]
+    return change
+
+
+def test_swapped_code_bits_fail(tmp_path, capsys):
+    path = rewrite(locking_train().write(tmp_path / "bits.txt"), swap_columns("ca0", "ca1"))
+    message = (r"bits\.txt: conversion 1: code_a goes from 2 to 11, but the range logic's rule gives 22 or 23 "
+               r"from pwm_a 0\.3600 us \(count 35 to 37\)")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.lock(path, VDD, diff=0)
+    cli_fails(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"], message, capsys)
+
+
+def test_lost_code_change_fails(tmp_path):
+    path = locking_train(codes_a=[1, 11] + [12] * 8).write(tmp_path / "lost.txt")
+    with pytest.raises(pulses.PulseError, match=r"lost\.txt: conversion 2: code_a goes from 11 to 12, .*gives 13"):
+        pulses.lock(path, VDD, diff=0)
+
+
+def write_without_rows(path, start, stop):
+    lines = pathlib.Path(path).read_text().splitlines()
+    kept = [line for line in lines[1:] if not start < float(line.split()[0]) < stop]
+    pathlib.Path(path).write_text("\n".join(lines[:1] + kept) + "\n")
+    return path
+
+
+def test_missing_rows_fail(tmp_path, capsys):
+    fall = ex_rise(10) + 3.985 * US
+    path = write_without_rows(locking_train().write(tmp_path / "gap.txt"), fall - 250 * NS, fall + 50 * NS)
+
+    # Read across the gap, the last pwm fall moves by about 100 ns.
+    blind = pulses.lock(path, VDD, diff=0, max_step=None)
+    assert blind.figures["final_fill_pct"] == pytest.approx(100 * (3.985 - 0.1) / 5, abs=0.2)
+
+    message = (r"gap\.txt: time step of 3\d\d(\.\d+)? ns from 98\.7\d* us .* larger than the bench's largest "
+               r"step of 20 ns")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.lock(path, VDD, diff=0, max_step=20 * NS)
+    cli_fails(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"], message, capsys)
+
+
+def test_missing_rows_fail_offset(tmp_path):
+    fall = ex_rise(7) + 4.0 * US
+    path = write_without_rows(bench_offset_train().write(tmp_path / "gap.txt"), fall - 250 * NS, fall + 50 * NS)
+    assert pulses.offset(path, VDD, max_step=None).figures["offset_pct"] != pytest.approx(100 * 0.04 / 4.02, abs=0.01)
+    with pytest.raises(pulses.PulseError, match=r"gap\.txt: time step of .* larger than the bench's largest step"):
+        pulses.offset(path, VDD, max_step=20 * NS)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--vdd", "1.2", "--diff", "0"], r"--max-step"),
+    (["--vdd", "1.2", "--diff", "0", "--max-step", "fast"], r"--max-step.*not a number"),
+])
+def test_max_step_needed(tmp_path, capsys, argv, message):
+    path = locking_train().write(tmp_path / "lock.txt")
+    with pytest.raises(SystemExit) as stop:
+        pulses.main(["lock", str(path)] + argv)
+    assert stop.value.code == 2
+    captured = capsys.readouterr()
+    assert figure_lines(captured.out) == []
+    assert re.search(message, captured.err), captured.err
+
+
+def test_max_step_not_positive_fails(tmp_path):
+    path = locking_train().write(tmp_path / "lock.txt")
+    with pytest.raises(pulses.PulseError, match=r"lock\.txt: --max-step must be positive"):
+        pulses.lock(path, VDD, diff=0, max_step=0.0)
+
+
+@pytest.mark.parametrize("tail, passes", [(20 * NS, False), (0.9 * US, False), (1.1 * US, True)])
+def test_file_cut_after_last_ex_fall(tmp_path, capsys, tail, passes):
+    path = locking_train(end=ex_rise(10) + T_ON + tail).write(tmp_path / "cut.txt")
+    if passes:
+        assert pulses.lock(path, VDD, diff=0).figures["settle_conversions"] == 2
+        return
+    message = (rf"cut\.txt: file ends {tail / US:.4g} us after the last ex fall at 100 us, before the code update "
+               r"that follows it \(1 us needed; file cut short\?\)")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.lock(path, VDD, diff=0)
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.offset(path, VDD, conversions=10)
+    cli_fails(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"], message, capsys)
+
+
+@pytest.mark.parametrize("mark, encoding", [(b"\xef\xbb\xbf", "UTF-8"), (b"\xff\xfe", "UTF-16 little-endian")])
+def test_byte_order_mark_fails(tmp_path, capsys, mark, encoding):
+    path = locking_train().write(tmp_path / "bom.txt")
+    path.write_bytes(mark + path.read_bytes())
+    message = rf"bom\.txt: line 1 starts with a {encoding} byte-order mark"
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.read_waveform(path)
+    cli_fails(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"], message, capsys)
+
+
+def test_inverted_ex_fails(tmp_path, capsys):
+    def invert(names, data):
+        data[:, names.index("ex")] = VDD - data[:, names.index("ex")]
+    path = rewrite(locking_train().write(tmp_path / "inverted.txt"), invert)
+    message = (r"inverted\.txt: signal 'ex' is high at the start of the file.*"
+               r"\(ex inverted, on-phase levels reversed\?\)")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.lock(path, VDD, diff=0)
+    cli_fails(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"], message, capsys)
+
+
+def test_ex_swapped_with_pwm_fails(tmp_path, capsys):
+    path = rewrite(locking_train().write(tmp_path / "swapped.txt"), swap_columns("ex", "pwm_a"))
+    message = (r"swapped\.txt: signal 'ex' is high for 0\.36 us in on-phase 1, not 5 us within 20 ns \(it rises every "
+               r"10 us but does not look like the 100 kHz excitation")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.lock(path, VDD, diff=0)
+    cli_fails(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0"], message, capsys)
+
+
+def test_late_ex_edge_named(tmp_path):
+    path = train([4.0 * US] * 3, [4.0 * US] * 3, [10] * 3, [10] * 3, 10, 10, t_on=T_ON + 50 * NS).write(
+        tmp_path / "late.txt")
+    message = (r"late\.txt: signal 'ex' is high for 5\.05 us in on-phase 1, .*"
+               r"\(its period is right, so an edge of the excitation is late or early\)")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.lock(path, VDD, diff=0, conversions=3)
+
+
+def test_doubled_time_scale_named(tmp_path):
+    path = rewrite(locking_train().write(tmp_path / "slow.txt"), scale_time(2))
+    with pytest.raises(pulses.PulseError, match=r"slow\.txt: .*its period is 20 us, not 10 us: wrong time scale\?"):
+        pulses.lock(path, VDD, diff=0)
 
 
 # Lock judge
@@ -440,7 +591,7 @@ def test_settle_at_four_locked(tmp_path):
     codes = [1, 3, 6, 8] + [9] * 6
     widths = [0.5 * US, 1.3 * US, 2.7 * US, 3.6 * US] + [4.0 * US] * 6
     path = train(widths, widths, codes, codes, 9, 9).write(tmp_path / "settle.txt")
-    result = pulses.lock(path, VDD, diff=0)
+    result = pulses.lock(path, VDD, diff=0, rule=False)
     assert result.details["reasons"] == []
     assert result.figures["settle_conversions"] == 4
     assert result.figures["final_fill_pct"] == pytest.approx(80.0, abs=1e-6)
@@ -463,7 +614,7 @@ def single_mode_pair(tmp_path, swap):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_single_mode_takes_worse_branch(tmp_path, swap):
-    result = pulses.lock(single_mode_pair(tmp_path, swap), VDD, diff=0)
+    result = pulses.lock(single_mode_pair(tmp_path, swap), VDD, diff=0, rule=False)
     assert result.details["reasons"] == []
     assert result.figures["settle_conversions"] == 5
     assert result.figures["final_fill_pct"] == pytest.approx(70.0, abs=1e-6)
@@ -476,7 +627,7 @@ def test_single_mode_one_branch_unlocked(tmp_path, swap):
     if swap:
         codes_a, widths_a, codes_b, widths_b = codes_b, widths_b, codes_a, widths_a
     path = train(widths_a, widths_b, codes_a, codes_b, 9, 9).write(tmp_path / "pair.txt")
-    result = pulses.lock(path, VDD, diff=0)
+    result = pulses.lock(path, VDD, diff=0, rule=False)
     assert result.figures["settle_conversions"] == 99
     branch = "a" if swap else "b"
     assert any(reason.startswith(f"branch {branch}: last pulse clipped") for reason in result.details["reasons"])
@@ -489,7 +640,7 @@ def test_differential_mode_judges_larger_pulse(tmp_path, swap):
     widths_small = [0.45 * US, 1.7 * US, 3.0 * US] + [3.0 * US] * 7
     widths_a, widths_b = (widths_small, widths_large) if swap else (widths_large, widths_small)
     path = train(widths_a, widths_b, codes, codes, 9, 9).write(tmp_path / "diff.txt")
-    result = pulses.lock(path, VDD, diff=1)
+    result = pulses.lock(path, VDD, diff=1, rule=False)
     assert result.details["reasons"] == []
     assert result.figures["settle_conversions"] == 2
     assert result.figures["final_fill_pct"] == pytest.approx(80.0, abs=1e-6)
@@ -498,14 +649,14 @@ def test_differential_mode_judges_larger_pulse(tmp_path, swap):
 def test_differential_mode_needs_one_code(tmp_path):
     path = train([4.0 * US] * 10, [4.0 * US] * 10, [9] * 10, [9] * 9 + [8], 9, 9).write(tmp_path / "split.txt")
     with pytest.raises(pulses.PulseError, match=r"split\.txt: signals 'ca\*' and 'cb\*' differ .* conversion 10"):
-        pulses.lock(path, VDD, diff=1)
+        pulses.lock(path, VDD, diff=1, rule=False)
 
 
 def test_clipped_final_pulse_rejected(tmp_path):
     codes = [1, 5, 9, 12] + [12] * 6
     widths = [0.4 * US, 2.2 * US, 3.8 * US] + [None] * 7
     path = train(widths, widths, codes, codes, 12, 12).write(tmp_path / "clipped.txt")
-    result = pulses.lock(path, VDD, diff=0)
+    result = pulses.lock(path, VDD, diff=0, rule=False)
     assert result.details["rows"][-1]["pulse_a"].clipped
     assert result.figures["settle_conversions"] == 99
 
@@ -513,7 +664,7 @@ def test_clipped_final_pulse_rejected(tmp_path):
 def test_pulse_ending_inside_margin_rejected(tmp_path):
     widths = [4.0 * US] * 9 + [T_ON - 30 * NS]
     path = train(widths, widths, [5] * 10, [5] * 10, 5, 5).write(tmp_path / "margin.txt")
-    result = pulses.lock(path, VDD, diff=0)
+    result = pulses.lock(path, VDD, diff=0, rule=False)
     assert not result.details["rows"][-1]["pulse_a"].clipped
     assert result.details["reasons"] == [
         "branch a: last pulse ends 30.0 ns before the on-time does",
@@ -526,7 +677,7 @@ def test_end_stop_at_57_percent_rejected(tmp_path):
     codes = [1, 2, 4, 8, 16, 32] + [63] * 4
     widths = [0.05 * US, 0.1 * US, 0.2 * US, 0.4 * US, 0.8 * US, 1.5 * US] + [2.85 * US] * 4
     path = train(widths, widths, codes, codes, 63, 63).write(tmp_path / "endstop.txt")
-    result = pulses.lock(path, VDD, diff=0)
+    result = pulses.lock(path, VDD, diff=0, rule=False)
     assert result.figures["final_fill_pct"] == pytest.approx(57.0, abs=1e-6)
     assert result.figures["final_code_a"] == 63
     assert result.figures["settle_conversions"] == 99
@@ -535,7 +686,7 @@ def test_end_stop_at_57_percent_rejected(tmp_path):
 def test_code_off_by_more_than_one_lsb_rejected(tmp_path):
     widths = [3.5 * US] * 10
     path = train(widths, widths, [20] * 10, [20] * 10, 20, 20).write(tmp_path / "lsb.txt")
-    result = pulses.lock(path, VDD, diff=0)
+    result = pulses.lock(path, VDD, diff=0, rule=False)
     assert result.details["reasons"] == [
         "branch a: code 20 is more than one LSB from 22.86",
         "branch b: code 20 is more than one LSB from 22.86",
@@ -546,14 +697,113 @@ def test_code_off_by_more_than_one_lsb_rejected(tmp_path):
 def test_low_fill_within_one_lsb_rejected(tmp_path):
     widths = [2.9 * US] * 10
     path = train(widths, widths, [2] * 10, [2] * 10, 2, 2).write(tmp_path / "low.txt")
-    result = pulses.lock(path, VDD, diff=0)
+    result = pulses.lock(path, VDD, diff=0, rule=False)
     assert result.details["reasons"] == ["branch a: fill 58.0 % below 60 %", "branch b: fill 58.0 % below 60 %"]
     assert result.figures["settle_conversions"] == 99
 
 
 def test_code_moving_after_last_conversion_rejected(tmp_path):
     path = train([4.0 * US] * 10, [4.0 * US] * 10, [9] * 10, [9] * 10, 9, 10).write(tmp_path / "moves.txt")
-    assert pulses.lock(path, VDD, diff=0).figures["settle_conversions"] == 99
+    assert pulses.lock(path, VDD, diff=0, rule=False).figures["settle_conversions"] == 99
+
+
+# Range logic rule
+
+@pytest.mark.parametrize("code, count, clipped, expected", [
+    (1, 36, False, 11),
+    (13, 382, False, 13),
+    (13, 381, False, 14),
+    (13, 420, False, 13),
+    (13, 421, False, 12),
+    (15, 384, False, 16),
+    (15, 385, False, 15),
+    (13, 0, False, 63),
+    (60, 300, False, 63),
+    (1, 390, False, 2),
+    (13, 200, True, 6),
+    (2, 498, True, 1),
+    (1, 498, True, 1),
+])
+def test_update_code_known(code, count, clipped, expected):
+    # 13 at 381 and 421 and 15 at 384 lie 0.625 or just beyond from the code; 15 at 384 exactly.
+    assert pulses.update_code(code, count, clipped) == expected
+
+
+@pytest.mark.parametrize("width, counts", [(3.995 * US, [399, 400]), (4.0 * US, [399, 400, 401]),
+                                           (0.3549 * US, [35, 36])])
+def test_logic_readings_known(width, counts):
+    conversion = pulses.Conversion(1, 0.0, T_ON)
+    pulse = pulses.Pulse(0.0, width, width, False)
+    assert pulses.logic_readings(pulse, conversion) == [(count, False) for count in counts]
+
+
+@pytest.mark.parametrize("width, passes", [(3.805 * US, False), (3.815 * US, True), (3.825 * US, True)])
+def test_held_code_needs_its_count(tmp_path, width, passes):
+    # Code 13 holds from 382 samples up and moves to 14 at 381 and below.
+    path = train([width] * 3, [4.0 * US] * 3, [13] * 3, [13] * 3, 13, 13).write(tmp_path / "held.txt")
+    if passes:
+        assert pulses.lock(path, VDD, diff=0, conversions=3).figures["final_code_a"] == 13
+    else:
+        with pytest.raises(pulses.PulseError, match=r"conversion 1: code_a goes from 13 to 13, .*gives 14 from "
+                                                    r"pwm_a 3\.8050 us \(count 380 to 381\)"):
+            pulses.lock(path, VDD, diff=0, conversions=3)
+
+
+@pytest.mark.parametrize("margin, code, passes", [
+    (30 * NS, 6, True), (30 * NS, 10, True), (30 * NS, 13, False), (60 * NS, 11, True), (60 * NS, 6, False),
+])
+def test_pulse_near_ex_fall_may_count_as_clip(tmp_path, margin, code, passes):
+    widths = [T_ON - margin, 4.0 * US]
+    path = train(widths, [4.0 * US] * 2, [13, code], [13, 13], code, 13).write(tmp_path / "edge.txt")
+    if passes:
+        assert pulses.lock(path, VDD, diff=0, conversions=2).figures["final_code_a"] == code
+    else:
+        with pytest.raises(pulses.PulseError, match=rf"conversion 1: code_a goes from 13 to {code}, "):
+            pulses.lock(path, VDD, diff=0, conversions=2)
+
+
+def shared_code_train(swap, codes):
+    """Differential run: the codes follow the larger pulse, branch A's unless swapped."""
+    larger, smaller = [1.0 * US, 3.2 * US, 4.0 * US], [0.6 * US, 2.0 * US, 3.0 * US]
+    widths_a, widths_b = (smaller, larger) if swap else (larger, smaller)
+    return train(widths_a, widths_b, codes, codes, codes[-1], codes[-1])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_differential_codes_follow_larger_count(tmp_path, swap):
+    path = shared_code_train(swap, [1, 4, 5]).write(tmp_path / "shared.txt")
+    assert pulses.lock(path, VDD, diff=1, conversions=3).figures["final_code_a"] == 5
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_differential_codes_from_smaller_count_fail(tmp_path, swap):
+    # The smaller pulse, 60 samples at code 1, would give 7.
+    path = shared_code_train(swap, [1, 7, 7]).write(tmp_path / "smaller.txt")
+    with pytest.raises(pulses.PulseError, match=r"conversion 1: code_a goes from 1 to 7, .*gives 4 from the larger"):
+        pulses.lock(path, VDD, diff=1, conversions=3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_single_mode_codes_per_branch(tmp_path, swap):
+    widths_a, widths_b = [1.4 * US, 2.4 * US, 4.0 * US], [1.0 * US, 3.2 * US, 3.9 * US]
+    codes_a, codes_b = [1, 3, 5], [1, 4, 5]
+    if swap:
+        widths_a, widths_b, codes_a, codes_b = widths_b, widths_a, codes_b, codes_a
+    path = train(widths_a, widths_b, codes_a, codes_b, 5, 5).write(tmp_path / "single.txt")
+    assert pulses.lock(path, VDD, diff=0, conversions=3).figures["final_code_a"] == 5
+
+    # Branch codes taken from the other branch's pulses
+    path = train(widths_a, widths_b, codes_b, codes_a, 5, 5).write(tmp_path / "crossed.txt")
+    with pytest.raises(pulses.PulseError, match=r"conversion 1: code_a goes from 1 to \d, "):
+        pulses.lock(path, VDD, diff=0, conversions=3)
+
+
+def test_offset_lost_code_change_fails(tmp_path, capsys):
+    path = rewrite(bench_offset_train().write(tmp_path / "offset.txt"), swap_columns("cb0", "cb1"))
+    message = r"offset\.txt: conversion 1: code_a 1 and code_b 2 differ, though both branches take one code"
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.offset(path, VDD)
+    cli_fails(["offset", str(path), "--vdd", "1.2", "--max-step", "20n"], message, capsys)
 
 
 # Off-phase pulses
@@ -562,10 +812,10 @@ def ex_fall(number):
     return ex_rise(number) + T_ON
 
 
-def off_phase_lock(tmp_path, extra, widths=None):
+def off_phase_lock(tmp_path, extra, widths=None, rule=True):
     widths = widths or [4.0 * US] * 3
     path = train(widths, widths, [9] * 3, [9] * 3, 9, 9, extra=extra).write(tmp_path / "off.txt")
-    return pulses.lock(path, VDD, diff=0, conversions=3)
+    return pulses.lock(path, VDD, diff=0, conversions=3, rule=rule)
 
 
 @pytest.mark.parametrize("extra, name, start, width", [
@@ -598,7 +848,7 @@ def test_off_phase_pulse_none(tmp_path, capsys):
 
 def test_pulse_still_high_after_ex_fall_counts_from_it(tmp_path):
     widths = [4.0 * US, T_ON + 6 * NS, 4.0 * US]
-    result = off_phase_lock(tmp_path, {}, widths)
+    result = off_phase_lock(tmp_path, {}, widths, rule=False)
     assert result.details["rows"][1]["pulse_a"].clipped
     assert result.figures["off_phase_pulse_ns"] == pytest.approx(6, abs=1e-4)
     assert result.details["off_pulse"].start == pytest.approx(ex_fall(2), abs=1e-13)
@@ -611,7 +861,8 @@ def test_off_phase_pulse_at_end_of_file_fails(tmp_path, capsys):
     message = r"open\.txt: signal 'pwm_b' is high in the off-phase from 33\.0000 us to the end of the file"
     with pytest.raises(pulses.PulseError, match=message):
         pulses.lock(path, VDD, diff=0, conversions=3)
-    cli_fails(["lock", str(path), "--vdd", "1.2", "--diff", "0", "--conversions", "3"], message, capsys)
+    cli_fails(["lock", str(path), "--vdd", "1.2", "--max-step", "20n", "--diff", "0", "--conversions", "3"],
+              message, capsys)
 
 
 def residue(count, width_a, width_b):
@@ -631,7 +882,7 @@ def test_off_phase_pulses_leave_lock_figures(tmp_path, width_a, width_b):
     clean = train(widths_a, widths_b, codes, codes, 9, 9).write(tmp_path / "clean.txt")
     noisy = train(widths_a, widths_b, codes, codes, 9, 9, extra=residue(10, width_a, width_b)).write(
         tmp_path / "noisy.txt")
-    expected, found = pulses.lock(clean, VDD, diff=0), pulses.lock(noisy, VDD, diff=0)
+    expected, found = pulses.lock(clean, VDD, diff=0, rule=False), pulses.lock(noisy, VDD, diff=0, rule=False)
 
     assert found.figures["settle_conversions"] == expected.figures["settle_conversions"] == 4
     assert found.figures["final_fill_pct"] == expected.figures["final_fill_pct"]
@@ -649,7 +900,7 @@ def test_off_phase_pulses_leave_offset(tmp_path, width_a, width_b):
     codes = [6] + [9] * 6
     path = train(widths_a, widths_b, codes, codes, 9, 9, extra=residue(7, width_a, width_b)).write(
         tmp_path / "offset.txt")
-    result = pulses.offset(path, VDD)
+    result = pulses.offset(path, VDD, rule=False)
     assert result.figures["offset_pct"] == pytest.approx(100 * 0.04 / 4.02, abs=1e-6)
     for row in result.details["rows"]:
         assert row["pulse_a"].fall == pytest.approx(row["conversion"].rise + 4.04 * US, abs=1e-12)
@@ -661,7 +912,7 @@ def test_off_phase_pulses_leave_offset(tmp_path, width_a, width_b):
 def test_offset_equal_edges_is_zero(tmp_path):
     path = train([3.0 * US, 4.0 * US, 4.0 * US], [3.0 * US, 4.0 * US, 4.0 * US],
                  [6, 9, 9], [6, 9, 9], 9, 9).write(tmp_path / "equal.txt")
-    assert pulses.offset(path, VDD, conversions=3).figures["offset_pct"] == 0.0
+    assert pulses.offset(path, VDD, conversions=3, rule=False).figures["offset_pct"] == 0.0
 
 
 @pytest.mark.parametrize("swap, sign", [(False, 1), (True, -1)])
@@ -670,19 +921,21 @@ def test_offset_sign(tmp_path, swap, sign):
     widths_a, widths_b = (short, long) if swap else (long, short)
     path = train(widths_a, widths_b, [6, 9, 9], [6, 9, 9], 9, 9).write(tmp_path / "offset.txt")
     expected = 100 * 0.04 / 4.02
-    assert pulses.offset(path, VDD, conversions=3).figures["offset_pct"] == pytest.approx(sign * expected, abs=1e-6)
+    result = pulses.offset(path, VDD, conversions=3, rule=False)
+    assert result.figures["offset_pct"] == pytest.approx(sign * expected, abs=1e-6)
 
 
 def bench_offset_train(end=None):
     """The offset bench's run: seven on-phases, locked in the last two."""
-    widths_a, widths_b = [0.5 * US, 2.0 * US] + [4.04 * US] * 5, [0.5 * US, 2.0 * US] + [4.0 * US] * 5
+    widths_a, widths_b = [1.0 * US, 1.8 * US] + [4.04 * US] * 5, [1.0 * US, 1.8 * US] + [4.0 * US] * 5
     codes = [1, 4] + [9] * 5
     return train(widths_a, widths_b, codes, codes, 9, 9, end=end)
 
 
 def test_offset_bench_run(tmp_path, capsys):
     path = bench_offset_train().write(tmp_path / "offset.txt")
-    assert pulses.main(["offset", str(path), "--vdd", "1.2", "--conversions", "7", "--measured", "2"]) == 0
+    assert pulses.main(["offset", str(path), "--vdd", "1.2", "--max-step", "20n",
+                        "--conversions", "7", "--measured", "2"]) == 0
     output = capsys.readouterr().out
     assert figure_lines(output) == [f"offset_pct = {100 * 0.04 / 4.02:.6g}"]
     assert "conversion 6: code 9" in output and "conversion 7: code 9" in output
@@ -694,7 +947,7 @@ def test_offset_run_ended_early_fails(tmp_path, end, count, capsys):
     message = rf"early\.txt: signal 'ex' has {count} complete on-phases, offset expects exactly 7 \(run ended early\?\)"
     with pytest.raises(pulses.PulseError, match=message):
         pulses.offset(path, VDD, conversions=7)
-    cli_fails(["offset", str(path), "--vdd", "1.2", "--conversions", "7"], message, capsys)
+    cli_fails(["offset", str(path), "--vdd", "1.2", "--max-step", "20n", "--conversions", "7"], message, capsys)
 
 
 def test_offset_run_too_long_fails(tmp_path):
@@ -708,7 +961,7 @@ def test_offset_needs_one_code(tmp_path):
     path = train([3.0 * US, 4.0 * US, 4.0 * US], [3.0 * US, 4.0 * US, 4.0 * US],
                  [6, 8, 9], [6, 8, 9], 9, 9).write(tmp_path / "moving.txt")
     with pytest.raises(pulses.PulseError, match=r"moving\.txt.*not locked"):
-        pulses.offset(path, VDD, conversions=3)
+        pulses.offset(path, VDD, conversions=3, rule=False)
 
 
 # Sensitivity
@@ -719,50 +972,75 @@ DELAY = 10 * NS
 SKEW = 0.3 * NS
 XOR_DELAY = 1 * NS
 C_OWN = 150e-15
-CNOM, CPAR = 10e-12, 2e-12
+CNOM, CPAR, CSTEP = 10e-12, 2e-12, 0.5e-12
+TRIP = math.log(1 / (1 - ALPHA))
+
+# Reference instances: sensor on both branches and the delay of their own ex against the main one
+REFERENCES = {"ref": (CNOM, 0.7 * NS), "step": (CNOM + CSTEP, -0.4 * NS)}
 
 
-def ramp_pair(dc, count=3, end=None):
-    """RC ramps charged from ex with an own node capacitance, and the pulses they give."""
-    tau_a = LADDER * (CNOM + dc / 2 + CPAR + C_OWN)
-    tau_b = LADDER * (CNOM - dc / 2 + CPAR + C_OWN)
-    trip = math.log(1 / (1 - ALPHA))
+def ramp_pair(dc, count=3, end=None, extra_a=0.0, ladder_a=1.0, kick=None):
+    """RC ramps charged from ex with an own node capacitance, the pulses they give, and the two
+    reference instances on the same code.
+
+    extra_a is capacitance added to sense_a and ladder_a a factor on branch A's ladder, both in
+    every instance, as a circuit asymmetry would be. kick = (column, volts) adds a step to that
+    sense node when branch B of its instance trips.
+    """
     end = ex_rise(count) + T_ON + 4 * US if end is None else end
     wave = Synthetic(end)
-    rises = [ex_rise(number) for number in range(1, count + 1)]
+    rises = np.array([ex_rise(number) for number in range(1, count + 1)])
+    fine = np.concatenate([np.arange(rise - 2 * NS, rise + T_ON + 2 * NS, 2 * NS) for rise in rises])
+    wave.grid.append(fine)
 
-    wave.logic("ex", [edge for rise in rises for edge in ((rise, 1), (rise + T_ON, 0))])
-    falls_a = [rise + tau_a * trip + DELAY for rise in rises]
-    falls_b = [rise + tau_b * trip + DELAY for rise in rises]
-    wave.logic("pwm_a", [edge for rise, fall in zip(rises, falls_a) for edge in ((rise, 1), (fall, 0))])
-    wave.logic("pwm_b", [edge for rise, fall in zip(rises, falls_b) for edge in ((rise, 1), (fall, 0))])
-    diff_edges = []
-    for fall_a, fall_b in zip(falls_a, falls_b):
-        first, second = sorted((fall_a, fall_b))
-        diff_edges += [(first + XOR_DELAY, 1), (second + XOR_DELAY + SKEW, 0)]
-    wave.logic("pwm_diff", diff_edges)
+    def tau(branch, sensor):
+        if branch == "a":
+            return LADDER * ladder_a * (sensor + extra_a + CPAR + C_OWN)
+        return LADDER * (sensor + CPAR + C_OWN)
 
-    def sense(tau):
+    def sense(tau_value, starts, kicks, step):
         def evaluate(grid):
             values = np.zeros_like(grid)
-            for rise in rises:
-                inside = (grid >= rise) & (grid <= rise + T_ON)
-                values[inside] = VDD * (1 - np.exp(-(grid[inside] - rise) / tau))
+            for start, kicked in zip(starts, kicks):
+                inside = (grid >= start) & (grid <= start + T_ON)
+                values[inside] = VDD * (1 - np.exp(-(grid[inside] - start) / tau_value))
+                values[inside & (grid >= kicked)] += step
             return values
         return evaluate
 
-    fine = np.concatenate([np.arange(rise, rise + T_ON, 1 * NS) for rise in rises])
-    wave.function("sense_a", sense(tau_a), fine)
-    wave.function("sense_b", sense(tau_b))
+    instances = {"": (CNOM + dc / 2, CNOM - dc / 2, 0.0)}
+    instances.update({f"_{name}": (sensor, sensor, shift) for name, (sensor, shift) in REFERENCES.items()})
+    falls = {}
+    for suffix, (sensor_a, sensor_b, shift) in instances.items():
+        starts = rises + shift
+        wave.logic(f"ex{suffix}", [edge for start in starts for edge in ((start, 1), (start + T_ON, 0))])
+        taus = {"a": tau("a", sensor_a), "b": tau("b", sensor_b)}
+        for branch in ("a", "b"):
+            falls[branch + suffix] = starts + taus[branch] * TRIP + DELAY
+        for branch in ("a", "b"):
+            name = f"sense_{branch}{suffix}"
+            step = kick[1] if kick and kick[0] == name else 0.0
+            wave.function(name, sense(taus[branch], starts, falls["b" + suffix] - DELAY, step))
+        if suffix != "_step":
+            for branch in ("a", "b"):
+                wave.logic(f"pwm_{branch}{suffix}", [edge for start, fall in zip(starts, falls[branch + suffix])
+                                                     for edge in ((start, 1), (fall, 0))])
+
+    diff_edges = []
+    for fall_a, fall_b in zip(falls["a"], falls["b"]):
+        first, second = sorted((fall_a, fall_b))
+        diff_edges += [(first + XOR_DELAY, 1), (second + XOR_DELAY + SKEW, 0)]
+    wave.logic("pwm_diff", diff_edges)
     for prefix in ("ca", "cb"):
         for bit in range(6):
             wave.logic(f"{prefix}{bit}", [], initial=(13 >> bit) & 1)
 
     # The XOR skew widens pwm_diff, so it shows up in the gain as well.
-    node = CNOM + CPAR + C_OWN
-    mean_width = LADDER * node * trip + DELAY
-    delta = math.copysign(LADDER * abs(dc) * trip + SKEW, dc)
-    expected_gain = 100 * ((delta / mean_width) / (dc / node) - 1)
+    width_a = tau("a", CNOM + dc / 2) * TRIP + DELAY
+    width_b = tau("b", CNOM - dc / 2) * TRIP + DELAY
+    delta = math.copysign(abs(width_a - width_b) + SKEW, width_a - width_b)
+    node = CNOM + CPAR + C_OWN + extra_a / 2
+    expected_gain = 100 * ((delta / ((width_a + width_b) / 2)) / (dc / node) - 1)
     return wave, expected_gain
 
 
@@ -779,9 +1057,12 @@ def test_sensitivity_ramp_pair(tmp_path, dc):
 def test_sensitivity_bench_run(tmp_path, capsys):
     wave, expected_gain = ramp_pair(-500e-15, count=7)
     path = wave.write(tmp_path / "ramps.txt")
-    assert pulses.main(["sensitivity", str(path), "--vdd", "1.2", "--dc=-500f", "--conversions", "7"]) == 0
-    gain = [line for line in figure_lines(capsys.readouterr().out) if line.startswith("gain_error_pct")]
-    assert float(gain[0].split("=")[1]) == pytest.approx(expected_gain, abs=0.02)
+    assert pulses.main(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", "--dc=-500f",
+                        "--conversions", "7"]) == 0
+    figures = figure_lines(capsys.readouterr().out)
+    assert [line.split(" =")[0] for line in figures] == [
+        "gain_error_pct", "diff_skew_ns", "c_own_ff", "c_node_a_ff", "c_node_b_ff", "c_own_fit_ff"]
+    assert float(figures[0].split("=")[1]) == pytest.approx(expected_gain, abs=0.02)
 
 
 def test_sensitivity_run_ended_early_fails(tmp_path, capsys):
@@ -790,7 +1071,8 @@ def test_sensitivity_run_ended_early_fails(tmp_path, capsys):
     message = r"early\.txt: signal 'ex' has 6 complete on-phases, sensitivity expects exactly 7 \(run ended early\?\)"
     with pytest.raises(pulses.PulseError, match=message):
         pulses.sensitivity(path, VDD, 500e-15, CNOM, CPAR, conversions=7)
-    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--dc", "500f", "--conversions", "7"], message, capsys)
+    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", "--dc", "500f", "--conversions", "7"],
+              message, capsys)
 
 
 def test_sensitivity_millivolt_sense_fails(tmp_path):
@@ -812,6 +1094,128 @@ def test_sensitivity_zero_dc_fails(tmp_path):
     path = wave.write(tmp_path / "ramps.txt")
     with pytest.raises(pulses.PulseError, match="nonzero --dc"):
         pulses.sensitivity(path, VDD, 0.0, CNOM, CPAR, conversions=3)
+
+
+def fit_gain(figures, expected_gain, dc):
+    """The gain error that the in-run fit of C_own would have given."""
+    node = CNOM + CPAR + figures["c_own_ff"] * 1e-15
+    ratio = (expected_gain / 100 + 1) * dc / node
+    return 100 * (ratio / (dc / (CNOM + CPAR + figures["c_own_fit_ff"] * 1e-15)) - 1)
+
+
+@pytest.mark.parametrize("dc, sign", [(250e-15, 1), (-250e-15, -1)])
+@pytest.mark.parametrize("extra_a, ladder_a, size, node_a", [
+    (10e-15, 1.0, 4.0, CNOM + CPAR + C_OWN + 10e-15),
+    (0.0, 1.001, 4.85, CNOM + CPAR + C_OWN),
+])
+def test_sensitivity_asymmetric_pair(tmp_path, dc, sign, extra_a, ladder_a, size, node_a):
+    wave, expected_gain = ramp_pair(dc, extra_a=extra_a, ladder_a=ladder_a)
+    path = wave.write(tmp_path / "asymmetric.txt")
+    figures = pulses.sensitivity(path, VDD, dc, CNOM, CPAR, conversions=3).figures
+
+    # Either asymmetry is about 12 fF against 250 fF, plus the XOR skew of 0.3 ns in 78 ns.
+    assert expected_gain == pytest.approx(sign * size, abs=0.5)
+    assert figures["gain_error_pct"] == pytest.approx(expected_gain, abs=0.02)
+    assert figures["c_node_a_ff"] == pytest.approx(node_a * 1e15, abs=0.5)
+    assert figures["c_node_b_ff"] == pytest.approx((CNOM + CPAR + C_OWN) * 1e15, abs=0.5)
+    assert figures["c_own_ff"] == pytest.approx((C_OWN + extra_a / 2) * 1e15, abs=0.5)
+
+    # The fit from the dC run's own ramps hides it.
+    assert abs(fit_gain(figures, expected_gain, dc)) < 0.5
+
+
+@pytest.mark.parametrize("column, step", [
+    ("sense_a", 0.04), ("sense_b", -0.04), ("sense_a_ref", 0.04), ("sense_b_ref", -0.04),
+    ("sense_a_step", -0.04), ("sense_b_step", 0.04),
+])
+def test_sensitivity_kickback_after_level(tmp_path, column, step):
+    # The step comes when branch B of that instance trips, after both nodes passed 0.9 of the trip.
+    clean, _ = ramp_pair(250e-15)
+    kicked, _ = ramp_pair(250e-15, kick=(column, step))
+    expected = pulses.sensitivity(clean.write(tmp_path / "clean.txt"), VDD, 250e-15, conversions=3).figures
+    found = pulses.sensitivity(kicked.write(tmp_path / "kicked.txt"), VDD, 250e-15, conversions=3).figures
+    for name in ("c_own_ff", "c_node_a_ff", "c_node_b_ff", "c_own_fit_ff"):
+        assert found[name] == pytest.approx(expected[name], abs=0.1)
+    assert found["gain_error_pct"] == pytest.approx(expected["gain_error_pct"], abs=1e-3)
+
+
+def test_sensitivity_kickback_sits_between_levels(tmp_path):
+    # Main sense_a is kicked above 0.9 of the trip and below the trip, where a level at B's trip reads it.
+    wave, _ = ramp_pair(250e-15)
+    path = wave.write(tmp_path / "ramps.txt")
+    result = pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+    signals = pulses.read_waveform(path)
+    for row in result.details["rows"]:
+        kick = row["pulse_b"].fall - DELAY
+        trip = signals.value_at("sense_b", row["pulse_b"].fall)
+        assert 0.9 * trip < signals.value_at("sense_a", kick) < trip
+
+
+@pytest.mark.parametrize("column", ["sense_b_step", "ex_ref", "pwm_a_ref", "sense_a_ref", "ex_step"])
+def test_sensitivity_missing_reference_fails(tmp_path, capsys, column):
+    wave, _ = ramp_pair(250e-15)
+    path = wave.write(tmp_path / "missing.txt", drop=(column,))
+    message = rf"missing\.txt: signal '{column}' missing"
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", "--dc", "250f", "--conversions", "3"],
+              message, capsys)
+
+
+@pytest.mark.parametrize("branch", ["a", "b"])
+def test_sensitivity_swapped_references_fail(tmp_path, branch):
+    wave, _ = ramp_pair(250e-15)
+    path = rewrite(wave.write(tmp_path / "swapped.txt"), swap_columns(f"sense_{branch}_ref", f"sense_{branch}_step"))
+    with pytest.raises(pulses.PulseError, match=rf"swapped\.txt: signal 'sense_{branch}_step' reaches .* before "
+                                                rf"'sense_{branch}_ref' in conversion 2, .*\(columns swapped\?\)"):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+
+
+def test_sensitivity_reference_off_exc_fails(tmp_path):
+    wave, _ = ramp_pair(250e-15)
+    wave.logic("ex_ref", [(ex_rise(1), 1), (ex_fall(1), 0), (ex_rise(3), 1), (ex_fall(3), 0)])
+    path = wave.write(tmp_path / "off.txt")
+    with pytest.raises(pulses.PulseError, match=r"off\.txt: signal 'ex_ref' has 2 complete on-phases and 'ex' has 3"):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+
+    wave.logic("ex_ref", [edge for number in (1, 2, 3) for edge in ((ex_rise(number) + 50 * NS, 1),
+                                                                    (ex_fall(number) + 50 * NS, 0))])
+    path = wave.write(tmp_path / "late.txt")
+    with pytest.raises(pulses.PulseError, match=r"late\.txt: signal 'ex_ref' rises 50\.0 ns from 'ex' in on-phase 1"):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+
+
+def test_sensitivity_clipped_reference_fails(tmp_path):
+    wave, _ = ramp_pair(250e-15)
+    rise = ex_rise(3) + REFERENCES["ref"][1]
+    wave.logic("pwm_a_ref", [(ex_rise(1), 1), (ex_rise(1) + 4 * US, 0), (ex_rise(2), 1), (ex_rise(2) + 4 * US, 0),
+                             (rise, 1), (ex_fall(3) + 6 * NS, 0)])
+    path = wave.write(tmp_path / "clipped.txt")
+    message = r"clipped\.txt: signal 'pwm_a_ref' is clipped in measured conversion 3"
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+
+
+def test_sensitivity_garbled_reference_fails(tmp_path):
+    wave, _ = ramp_pair(250e-15)
+    path = wave.write(tmp_path / "garbled.txt")
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("sense_b_ref")
+    fields = lines[40].split()
+    fields[column] = "0.3.1"
+    lines[40] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(pulses.PulseError, match=r"garbled\.txt: line 41, signal 'sense_b_ref': field '0\.3\.1'"):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+
+
+def test_sensitivity_code_off_the_rule_fails(tmp_path):
+    wave, _ = ramp_pair(250e-15)
+    wave.logic("ca1", [(ex_fall(2) + 1 * US, 1)])
+    wave.logic("cb1", [(ex_fall(2) + 1 * US, 1)])
+    path = wave.write(tmp_path / "moved.txt")
+    with pytest.raises(pulses.PulseError, match=r"moved\.txt: conversion 2: code_a goes from 13 to 15, .*gives 13 "):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
 
 
 # Power
@@ -857,7 +1261,8 @@ def test_power_run_ended_early_fails(tmp_path, end, message, capsys):
     path = wave.write(tmp_path / "early.txt")
     with pytest.raises(pulses.PulseError, match=r"early\.txt: signal " + message):
         pulses.power(path, VDD, "i(vdda)", 6, 8, conversions=8)
-    cli_fails(["power", str(path), "--vdd", "1.2", "--conversions", "8"], message, capsys)
+    cli_fails(["power", str(path), "--vdd", "1.2", "--diff", "0", "--max-step", "20n", "--conversions", "8"],
+              message, capsys)
 
 
 def test_power_run_too_long_fails(tmp_path):
@@ -880,6 +1285,29 @@ def test_power_missing_supply_fails(tmp_path):
     path = power_train().write(tmp_path / "nosupply.txt")
     with pytest.raises(pulses.PulseError, match=r"nosupply\.txt: signal 'i\(vdda\)' missing"):
         pulses.power(path, VDD, "i(vdda)", 6, 8)
+
+
+@pytest.mark.parametrize("branch", ["a", "b"])
+def test_power_code_off_the_rule_fails(tmp_path, capsys, branch):
+    # Code 9 holds at 400 samples, so a step to 10 after conversion 4 can't come from the logic.
+    codes = [9] * 4 + [10] * 5
+    wave = train([4.0 * US] * 9, [4.0 * US] * 9, codes if branch == "a" else [9] * 9,
+                 codes if branch == "b" else [9] * 9, 10 if branch == "a" else 9, 10 if branch == "b" else 9,
+                 end=ex_rise(9) + 1 * US)
+    wave.points("i(vdda)", [0.0, wave.end], [-10e-6, -10e-6])
+    path = wave.write(tmp_path / "power.txt")
+    message = rf"power\.txt: conversion 4: code_{branch} goes from 9 to 10, but the range logic's rule gives 9 from "
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.power(path, VDD, "i(vdda)", 6, 8, diff=0)
+    cli_fails(["power", str(path), "--vdd", "1.2", "--diff", "0", "--max-step", "20n"], message, capsys)
+
+
+def test_power_bench_run(tmp_path, capsys):
+    wave = power_train()
+    wave.points("i(vdda)", [0.0, wave.end], [-10e-6, -10e-6])
+    path = wave.write(tmp_path / "power.txt")
+    assert pulses.main(["power", str(path), "--vdd", "1.2", "--diff", "0", "--max-step", "20n"]) == 0
+    assert figure_lines(capsys.readouterr().out) == ["analog_uw = 12"]
 
 
 # Linearity

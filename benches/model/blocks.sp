@@ -13,14 +13,14 @@ Rbit_low bit_low_src bit_low 1k
 Vbit_high bit_high_src 0 {vdd}
 Rbit_high bit_high_src bit_high 1k
 
-* ladder resistance
+* ladder resistance, branch A of the array with branch B grounded
 * The sense end sits at half the typical trip level and the taps are free, so each segment
 * carries the charging current of the middle of a ramp.
 Vlr_sense lr0 0 {0.325*vdd}
 Vlr_ex lr6 0 {vdd}
-Xladder_r lr0 lr1 lr2 lr3 lr4 lr5 lr6 0 slitau_ladder
+Xladder_r lr0 lr1 lr2 lr3 lr4 lr5 lr6 0 0 0 0 0 0 0 0 slitau_ladders
 
-* ladder node capacitance, every node held
+* ladder node capacitance, every node held, branch B on one held node
 Vlc0 lc0 0 dc 0 ac 0
 Vlc1 lc1 0 dc 0 ac 0
 Vlc2 lc2 0 dc 0 ac 0
@@ -28,7 +28,8 @@ Vlc3 lc3 0 dc 0 ac 0
 Vlc4 lc4 0 dc 0 ac 0
 Vlc5 lc5 0 dc 0 ac 0
 Vlc6 lc6 0 dc 0 ac 0
-Xladder_c lc0 lc1 lc2 lc3 lc4 lc5 lc6 0 slitau_ladder
+Vlb lb 0 dc 0 ac 0
+Xladder_c lc0 lc1 lc2 lc3 lc4 lc5 lc6 lb lb lb lb lb lb lb 0 slitau_ladders
 
 * buffer output resistance, ex high, unloaded and loaded by 10 uA
 Vexc exc_src 0 {vdd}
@@ -120,8 +121,8 @@ echo "figure trip_v = $&trip"
 echo "figure trip_frac = $&trip_frac"
 
 * node capacitances at half the trip level
-* Three runs of one point each: nodes three taps apart are driven together, and the branches
-* are offset by one node, so no two driven nodes sit side by side.
+* The core: three runs of one point each, nodes three taps apart driven together, and the
+* branches offset by one node, so no two driven nodes sit side by side.
 let bias = trip/2
 alter vex dc = $&bias
 alter vsa dc = $&bias
@@ -143,18 +144,13 @@ alter vlc3 dc = $&bias
 alter vlc4 dc = $&bias
 alter vlc5 dc = $&bias
 alter vlc6 dc = $&bias
+alter vlb dc = $&bias
 
-alter vlc0 ac = 1
-alter vlc3 ac = 1
 alter vsa ac = 1
 alter vta3 ac = 1
 alter vtb1 ac = 1
 alter vtb4 ac = 1
 ac lin 1 1meg 1meg
-let ladder0 = -imag(i(vlc0))/(2*pi*1meg)
-echo "figure ladder0_f = $&ladder0"
-let ladder3 = -imag(i(vlc3))/(2*pi*1meg)
-echo "figure ladder3_f = $&ladder3"
 let open0 = -imag(i(vsa))/(2*pi*1meg)
 echo "figure open0_f = $&open0"
 let open3 = -imag(i(vta3))/(2*pi*1meg)
@@ -163,24 +159,16 @@ let closed1 = -imag(i(vtb1))/(2*pi*1meg)
 echo "figure closed1_f = $&closed1"
 let closed4 = -imag(i(vtb4))/(2*pi*1meg)
 echo "figure closed4_f = $&closed4"
-alter vlc0 ac = 0
-alter vlc3 ac = 0
 alter vsa ac = 0
 alter vta3 ac = 0
 alter vtb1 ac = 0
 alter vtb4 ac = 0
 
-alter vlc1 ac = 1
-alter vlc4 ac = 1
 alter vta1 ac = 1
 alter vta4 ac = 1
 alter vtb2 ac = 1
 alter vtb5 ac = 1
 ac lin 1 1meg 1meg
-let ladder1 = -imag(i(vlc1))/(2*pi*1meg)
-echo "figure ladder1_f = $&ladder1"
-let ladder4 = -imag(i(vlc4))/(2*pi*1meg)
-echo "figure ladder4_f = $&ladder4"
 let open1 = -imag(i(vta1))/(2*pi*1meg)
 echo "figure open1_f = $&open1"
 let open4 = -imag(i(vta4))/(2*pi*1meg)
@@ -189,24 +177,16 @@ let closed2 = -imag(i(vtb2))/(2*pi*1meg)
 echo "figure closed2_f = $&closed2"
 let closed5 = -imag(i(vtb5))/(2*pi*1meg)
 echo "figure closed5_f = $&closed5"
-alter vlc1 ac = 0
-alter vlc4 ac = 0
 alter vta1 ac = 0
 alter vta4 ac = 0
 alter vtb2 ac = 0
 alter vtb5 ac = 0
 
-alter vlc2 ac = 1
-alter vlc5 ac = 1
 alter vta2 ac = 1
 alter vta5 ac = 1
 alter vsb ac = 1
 alter vtb3 ac = 1
 ac lin 1 1meg 1meg
-let ladder2 = -imag(i(vlc2))/(2*pi*1meg)
-echo "figure ladder2_f = $&ladder2"
-let ladder5 = -imag(i(vlc5))/(2*pi*1meg)
-echo "figure ladder5_f = $&ladder5"
 let open2 = -imag(i(vta2))/(2*pi*1meg)
 echo "figure open2_f = $&open2"
 let open5 = -imag(i(vta5))/(2*pi*1meg)
@@ -215,5 +195,35 @@ let closed0 = -imag(i(vsb))/(2*pi*1meg)
 echo "figure closed0_f = $&closed0"
 let closed3 = -imag(i(vtb3))/(2*pi*1meg)
 echo "figure closed3_f = $&closed3"
+
+* The ladder: every node of both branches driven together, so no current runs along the
+* strings and each segment's distributed capacitance is fed half from either end, as its
+* Elmore share counts it. With the neighbours held instead, a string of many units shows only
+* a third of its capacitance at each end.
+alter vta2 ac = 0
+alter vta5 ac = 0
+alter vsb ac = 0
+alter vtb3 ac = 0
+alter vlc0 ac = 1
+alter vlc1 ac = 1
+alter vlc2 ac = 1
+alter vlc3 ac = 1
+alter vlc4 ac = 1
+alter vlc5 ac = 1
+alter vlc6 ac = 1
+alter vlb ac = 1
+ac lin 1 1meg 1meg
+let ladder0 = -imag(i(vlc0))/(2*pi*1meg)
+echo "figure ladder0_f = $&ladder0"
+let ladder1 = -imag(i(vlc1))/(2*pi*1meg)
+echo "figure ladder1_f = $&ladder1"
+let ladder2 = -imag(i(vlc2))/(2*pi*1meg)
+echo "figure ladder2_f = $&ladder2"
+let ladder3 = -imag(i(vlc3))/(2*pi*1meg)
+echo "figure ladder3_f = $&ladder3"
+let ladder4 = -imag(i(vlc4))/(2*pi*1meg)
+echo "figure ladder4_f = $&ladder4"
+let ladder5 = -imag(i(vlc5))/(2*pi*1meg)
+echo "figure ladder5_f = $&ladder5"
 .endc
 .end

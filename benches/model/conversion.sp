@@ -17,10 +17,10 @@ Rexc exc_src exc 1k
 Xafe exc en ca0 ca1 ca2 ca3 ca4 ca5 ca0 ca1 ca2 ca3 ca4 ca5
 + sense_a sense_b pwm_a pwm_b pwm_diff ex vdda 0 slitau_afe
 
-* 10 pF sensors beside 2 pF of parasitic
-Csa sense_a 0 10p
+* the same sensor beside 2 pF of parasitic on both branches
+Csa sense_a 0 @SENSOR@
 Cpa sense_a 0 2p
-Csb sense_b 0 10p
+Csb sense_b 0 @SENSOR@
 Cpb sense_b 0 2p
 
 * one code for both branches, from resistive sources

@@ -14,7 +14,7 @@ Ren en_src en 1k
 * sense node at the trip point through the ladder at the 10 pF lock code, with the node's
 * 10 pF sensor and 2 pF parasitic, so the ladder's kT/C is in too
 Vbias top 0 dc @TRIP_V@ ac 1
-Xladder sense_a ta1 ta2 ta3 ta4 ta5 top 0 slitau_ladder
+Xladders sense_a ta1 ta2 ta3 ta4 ta5 top sense_b tb1 tb2 tb3 tb4 tb5 sense_b 0 slitau_ladders
 Csa sense_a 0 10p
 Cpa sense_a 0 2p
 Xcore top 0 en sense_a sense_b ta1 ta2 ta3 ta4 ta5 tb1 tb2 tb3 tb4 tb5

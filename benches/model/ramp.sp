@@ -15,8 +15,7 @@ Ren en_src en 1k
 Vexc exc_src 0 pulse(0 {vdd} 1u 2n 2n 5u 10u)
 Rexc exc_src exc 1k
 Xexbuf exc en ex rst vdd 0 slitau_exbuf
-Xladder_a sense_a ta1 ta2 ta3 ta4 ta5 ex 0 slitau_ladder
-Xladder_b sense_b tb1 tb2 tb3 tb4 tb5 ex 0 slitau_ladder
+Xladders sense_a ta1 ta2 ta3 ta4 ta5 ex sense_b tb1 tb2 tb3 tb4 tb5 ex 0 slitau_ladders
 Xcore ex rst en own_a own_b ta1 ta2 ta3 ta4 ta5 tb1 tb2 tb3 tb4 tb5
 + ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5 pwm_a pwm_b pwm_diff vdd 0 slitau_core
 
@@ -76,6 +75,14 @@ let delay = width - ramp_a
 echo "figure ramp_a_s = $&ramp_a"
 echo "figure width_a_s = $&width"
 echo "figure delay_s = $&delay"
+
+* slope at the trip point, as the delay deck reads it
+meas tran early_a when v(sense_a)=@EARLY_V@ rise=1 td=0.5u
+meas tran late_a when v(sense_a)=@LATE_V@ rise=1 td=0.5u
+meas tran ex_high find v(ex) at=late_a
+let tau_a = (late_a - early_a)/ln((ex_high - @EARLY_V@)/(ex_high - @LATE_V@))
+let slope_a = (ex_high - @TRIP_V@)/tau_a
+echo "figure slope_a_v_per_s = $&slope_a"
 
 * own capacitance: charge into B's sense port from the release of the reset to the trip crossing
 meas tran release when v(rst)=half fall=1 td=0.5u

@@ -139,11 +139,11 @@ def shorted(code_a, code_b):
 def expected_update(diff, codes, counts, clips):
     """Codes and locked flag that must follow a conversion, by the model's rule.
 
-    In single mode locked needs both branches locked.
+    In single mode locked needs both branches locked, in differential mode a pulse on both.
     """
     if diff:
-        code, _, locked = model.update(codes[0], max(counts), clips[0] or clips[1])
-        return code, code, locked
+        code, _, locked = model.update(codes[0], max(counts[:2]), clips[0] or clips[1])
+        return code, code, locked and counts[0] > 0 and counts[1] > 0
     code_a, _, locked_a = model.update(codes[0], counts[0], clips[0])
     code_b, _, locked_b = model.update(codes[1], counts[1], clips[1])
     return code_a, code_b, locked_a and locked_b

@@ -122,16 +122,16 @@ async def clip(dut):
 
 
 @cocotb.test()
-async def lock_floor(dut):
-    """At code 1 a target inside the band locks only from 300 counts on."""
-    plans = [exact_pulses(299), exact_pulses(WINDOW), exact_pulses(300)]
+async def code_one_clamp(dut):
+    """At code 1 a target inside the band still moves the code to 2, so code 1 never locks."""
+    plans = [exact_pulses(380), exact_pulses(WINDOW), exact_pulses(300), exact_pulses(400)]
     frontend = Frontend(dut, Script(plans))
     await frontend.start()
-    results = await frontend.conversions_done(3)
+    results = await frontend.conversions_done(4)
 
-    assert [c.code_a for c in results] == [1, 2, 1], code_trace(results)
-    assert [c.locked for c in results] == [0, 0, 1], code_trace(results)
-    assert results[0].next_code_a == 2 and results[2].next_code_a == 2, code_trace(results)
+    assert [c.code_a for c in results] == [1, 2, 1, 2], code_trace(results)
+    assert [c.next_code_a for c in results] == [2, 1, 2, 2], code_trace(results)
+    assert [c.locked for c in results] == [0, 0, 0, 1], code_trace(results)
     frontend.finish()
 
 
@@ -407,6 +407,25 @@ async def differential(dut, larger):
         assert abs(count_diff - abs(count_a - count_b)) <= 1, trace
     assert results[-1].locked == 1, f"not locked: {trace}"
     check_trajectory(results, sensors, diff=True)
+    frontend.finish()
+
+
+@cocotb.test()
+async def differential_dead_comparator(dut):
+    """Comparator A stuck tripped in differential mode: B alone holds the code, never locked."""
+    def dead_a(code_a, code_b):
+        plan = exact_pulses(400)
+        plan.diff = list(plan.b)
+        plan.a = []
+        return plan
+
+    frontend = Frontend(dut, dead_a, diff=1)
+    await frontend.start()
+    results = await frontend.conversions_done(4)
+
+    assert [c.reported_counts[:2] for c in results] == [(0, 400)] * 4, code_trace(results)
+    assert [c.code_a for c in results] == [1, 2, 2, 2], code_trace(results)
+    assert all(c.locked == 0 for c in results), code_trace(results)
     frontend.finish()
 
 

@@ -1,0 +1,277 @@
+# Slitau ladder array, drawn from the SG13G2 rhigh generator into $SLITAU_LAYOUT_DIR or build/layout/slitau_ladders (um)
+
+if {[info exists env(SLITAU_LAYOUT_DIR)]} {
+    set outdir $env(SLITAU_LAYOUT_DIR)
+} else {
+    set outdir build/layout/slitau_ladders
+}
+file mkdir $outdir
+cd $outdir
+foreach stale [glob -nocomplain *.mag *.gds *.ext *.py] {
+    file delete $stale
+}
+random seed 1
+drc off
+gds nodatestamp yes
+
+# Unit resistor, as in the schematic
+set unit_w 1.5
+set unit_l 23.905
+
+# Three rows of 21 units a branch, A and B alternating from the left, a dummy at
+# each row end. The string runs left to right in rows 0 and 2 and right to left in
+# row 1, from the sense end (t0, bottom left) to the ex end (t6, top right).
+set rows 3
+set per_row 21
+set last_col [expr {2 * $per_row + 1}]
+set taps {1 32 2 48 3 56 4 60 5 62}
+
+# 0.8 um between bodies keeps the implants of neighbouring units from merging,
+# so every unit carries nSD and EXTBlock of its own
+set pitch 2.3
+# Strap lines lie near or far off the heads, so a channel between two rows holds four
+set near 0.6
+set far 1.15
+set row_gap [expr {2 * $far + 0.55}]
+set pin_offset 1.6
+set strap_metals {1 2}
+set tap_metal 3
+set vss_offset 2.6
+
+# ---------------------------------------------------------------- geometry
+
+proc snap {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap [expr {min($x0, $x1)}]] [snap [expr {min($y0, $y1)}]] \
+        [snap [expr {max($x0, $x1)}]] [snap [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc pad {layer x y {w 0.3} {h 0.3}} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Axis-parallel wire, ends covered by half the width
+proc wire {layer x0 y0 x1 y1 {w 0.2}} {
+    set h [expr {$w / 2.0}]
+    if {abs($y1 - $y0) < 1e-6} {
+        rect $layer [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] \
+            [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]
+    } elseif {abs($x1 - $x0) < 1e-6} {
+        rect $layer [expr {$x0 - $h}] [expr {min($y0, $y1) - $h}] \
+            [expr {$x0 + $h}] [expr {max($y0, $y1) + $h}]
+    } else {
+        error "wire $layer ($x0,$y0)-($x1,$y1) is not axis-parallel"
+    }
+}
+
+proc via {n x y} {
+    pad m$n $x $y
+    pad m[expr {$n + 1}] $x $y
+    pad via$n $x $y 0.2 0.2
+}
+
+# Vias from metal lo up to metal hi; the metals in between get pads of the minimum area
+proc stack {lo hi x y} {
+    for {set n $lo} {$n < $hi} {incr n} {
+        via $n $x $y
+        if {$n > $lo} {
+            pad m$n $x $y 0.4 0.4
+        }
+    }
+}
+
+proc label_port {name layer x y {w 0.3} {h 0.5}} {
+    pad $layer $x $y $w $h
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+}
+
+# ---------------------------------------------------------------- unit
+
+# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), which the kit's DRC
+# and Magic's own GDS reader need. The unit's GDS gets both over its pSD, and the
+# unit is read back read-only, so every GDS written from the array copies it as is.
+set cell [magic::gencell_makecell sg13g2::rhigh w $unit_w l $unit_l m 1 nx 1 \
+    bar 0 guard 0 vias 0 doports 0]
+cellname rename $cell ladders_rhigh_0
+load ladders_rhigh_0
+gds write ladders_rhigh_0.gds
+set marks [open ladders_marks.py w]
+puts $marks {import pya
+layout = pya.Layout()
+layout.read(gds)
+cell = layout.top_cell()
+psd = pya.Region(cell.begin_shapes_rec(layout.layer(14, 0)))
+body = pya.Region(cell.begin_shapes_rec(layout.layer(128, 0)))
+marks = psd.interacting(body)
+if marks.is_empty():
+    raise SystemExit("no pSD over the rhigh body in " + gds)
+cell.shapes(layout.layer(7, 0)).insert(marks)
+cell.shapes(layout.layer(111, 0)).insert(marks)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(gds, options)}
+close $marks
+exec klayout -b -r ladders_marks.py -rd gds=ladders_rhigh_0.gds
+file delete ladders_marks.py
+
+load ladders_marks_scratch
+cellname delete ladders_rhigh_0
+gds readonly true
+gds read ladders_rhigh_0.gds
+gds readonly false
+load ladders_rhigh_0
+writeall force ladders_rhigh_0
+
+# Head metal centre, from the generated contacts
+box values 0 0 5 20
+select area m1
+set head [expr {([lindex [select bbox] 1] + [lindex [select bbox] 3]) / 2.0}]
+select clear
+set row_pitch [expr {2 * $head + $row_gap}]
+
+# ---------------------------------------------------------------- array
+
+load slitau_ladders
+cellname delete ladders_marks_scratch
+select top cell
+box values 0 0 0 0
+
+proc col_x {c} {
+    global pitch
+    return [expr {$c * $pitch}]
+}
+
+proc head_y {r side} {
+    global row_pitch head
+    set y [expr {$r * $row_pitch}]
+    return [expr {$side eq "top" ? $y + $head : $y - $head}]
+}
+
+# Unit k of a branch (0 for A, 1 for B): row and column
+proc unit_at {branch k} {
+    global per_row last_col
+    set r [expr {$k / $per_row}]
+    set j [expr {$k % $per_row}]
+    if {$r % 2 == 0} {
+        return [list $r [expr {2 * $j + 1 + $branch}]]
+    }
+    return [list $r [expr {$last_col - 2 - 2 * $j + $branch}]]
+}
+
+# A strap of A spans a column of B and the reverse, so on each side the two branches
+# take different metals: metal1 for A and metal2 for B on top, the other way round at
+# the bottom. Their lines lie apart, never one over the other, to keep the coupling
+# between the branches low. Between rows k and k+1 the near lines are A's for even k
+# and B's for odd k, and so A and B each have half the stubs of either length.
+proc strap_metal {branch side} {
+    global strap_metals
+    return [lindex $strap_metals [expr {($branch == 0) == ($side eq "top") ? 0 : 1}]]
+}
+
+proc strap_y {branch r side} {
+    global near far
+    set channel [expr {$side eq "top" ? $r : $r - 1}]
+    set offset [expr {($channel + 2) % 2 == $branch ? $near : $far}]
+    set yh [head_y $r $side]
+    return [expr {$side eq "top" ? $yh + $offset : $yh - $offset}]
+}
+
+# Strap between two heads of one row; returns the strap line
+proc strap {branch r side c0 c1} {
+    set m [strap_metal $branch $side]
+    set yh [head_y $r $side]
+    set ys [strap_y $branch $r $side]
+    foreach c [list $c0 $c1] {
+        set x [col_x $c]
+        if {$m > 1} {
+            stack 1 $m $x $yh
+        }
+        wire m$m $x $yh $x $ys
+    }
+    wire m$m [col_x $c0] $ys [col_x $c1] $ys
+    return $ys
+}
+
+foreach branch {0 1} name {a b} {
+    # units
+    for {set k 0} {$k < $rows * $per_row} {incr k} {
+        lassign [unit_at $branch $k] r c
+        getcell ladders_rhigh_0 child 0 0 parent [col_x $c] [expr {$r * $row_pitch}]
+        identify r${name}_$k
+    }
+
+    # series connections: straps inside a row, a metal1 jumper from row to row
+    set strapped {}
+    for {set k 0} {$k < $rows * $per_row - 1} {incr k} {
+        lassign [unit_at $branch $k] r c0
+        lassign [unit_at $branch [expr {$k + 1}]] r1 c1
+        if {$r1 != $r} {
+            wire m1 [col_x $c0] [head_y $r top] [col_x $c0] [head_y $r1 bottom]
+            continue
+        }
+        set side [expr {$k % $per_row % 2 == 0 ? "top" : "bottom"}]
+        set ys [strap $branch $r $side $c0 $c1]
+        dict set strapped [expr {$k + 1}] [list $r $side [expr {min($c0, $c1)}] $ys]
+    }
+
+    # Taps down to the bottom edge on metal3, from the left end of a strap of A and
+    # the right end of one of B, so that the tap lines of the two branches run two
+    # columns apart. Both lines of a tap start at the farther of their straps and
+    # have the same length.
+    set ypin [expr {[head_y 0 bottom] - $pin_offset}]
+    foreach {t k} $taps {
+        lassign [dict get $strapped $k] r side c ys
+        set m [strap_metal $branch $side]
+        set x [col_x [expr {$c + ($branch == 0 ? 0.5 : 1.5)}]]
+        set ystart [expr {max([strap_y 0 $r $side], [strap_y 1 $r $side])}]
+        stack $m $tap_metal $x $ys
+        wire m$tap_metal $x $ystart $x $ypin
+        label_port t$name$t m$tap_metal $x $ypin
+    }
+
+    # sense end down and ex end up to the edges
+    lassign [unit_at $branch 0] r c
+    set x [col_x $c]
+    set yv [expr {$ypin + $pin_offset / 2.0}]
+    wire m1 $x [head_y 0 bottom] $x $yv 0.3
+    stack 1 $tap_metal $x $yv
+    wire m$tap_metal $x $yv $x $ypin
+    label_port t${name}0 m$tap_metal $x $ypin
+    lassign [unit_at $branch [expr {$rows * $per_row - 1}]] r c
+    set x [col_x $c]
+    set ytop [expr {[head_y $r top] + $pin_offset}]
+    set yv [expr {$ytop - $pin_offset / 2.0}]
+    wire m1 $x [head_y $r top] $x $yv 0.3
+    stack 1 $tap_metal $x $yv
+    wire m$tap_metal $x $yv $x $ytop
+    label_port t${name}6 m$tap_metal $x $ytop
+}
+
+# Dummies, both heads on vss, and the substrate ties along both sides
+set ypin [expr {[head_y 0 bottom] - $pin_offset}]
+set ytop [expr {[head_y [expr {$rows - 1}] top] + $pin_offset}]
+foreach c [list 0 $last_col] s {-1 1} {
+    set xv [expr {[col_x $c] + $s * $vss_offset}]
+    for {set r 0} {$r < $rows} {incr r} {
+        getcell ladders_rhigh_0 child 0 0 parent [col_x $c] [expr {$r * $row_pitch}]
+        identify rd_${r}_$c
+        foreach side {top bottom} {
+            set y [head_y $r $side]
+            wire m1 [col_x $c] $y $xv $y 0.29
+        }
+    }
+    rect m1 [expr {$xv - 0.25}] [expr {$ypin - 0.25}] [expr {$xv + 0.25}] [expr {$ytop + 0.25}]
+    rect psd [expr {$xv - 0.15}] [expr {$ypin + 0.05}] [expr {$xv + 0.15}] [expr {$ytop - 0.05}]
+    rect psc [expr {$xv - 0.08}] [expr {$ypin + 0.15}] [expr {$xv + 0.08}] [expr {$ytop - 0.15}]
+}
+label_port vss m1 [expr {-$vss_offset}] $ypin 0.5 0.5
+
+save slitau_ladders
+gds write slitau_ladders.gds
+quit -noprompt

@@ -7,7 +7,7 @@ In differential mode both branches share one code, set by the larger pulse, and 
 
 ## Pins
 
-The IP is two parts that the integrator places side by side: the analog top slitau_afe (excitation buffer, two ladders and the drawn core) and the range logic slitau_ctrl on sg13g2_stdcell.
+The IP is two parts that the integrator places side by side: the analog top slitau_afe (the excitation buffer, the ladder array and the core, each drawn) and the range logic slitau_ctrl on sg13g2_stdcell.
 
 | Pin | Part | Dir | Width | Meaning |
 |---|---|---|---|---|
@@ -25,9 +25,25 @@ The IP is two parts that the integrator places side by side: the analog top slit
 | code_a, code_b | slitau_ctrl | out | 6 each | Ladder codes, held for the cycle after valid |
 | sign | slitau_ctrl | out | 1 | 1 when branch A trips last (C_A > C_B) |
 | valid | slitau_ctrl | out | 1 | One-cycle strobe, counts, sign and locked change with it |
-| locked | slitau_ctrl | out | 1 | The last target lay inside the dead band before any clamp, the pulse did not clip and filled at least 60 % |
+| locked | slitau_ctrl | out | 1 | The last target lay inside the dead band before any clamp, the pulse did not clip and filled at least 60 %, and the next code equals this one. In differential mode both branches must have had a pulse |
 
-A host reads a conversion at each valid. The node capacitance of a branch is about count·10 ns / (R(code)·ln(1/(1−α))) after t_d is taken off, with R(code), α, t_d and the IP's own capacitance from the model (slitau/model.py) at the operating corner. An open sensor can read as locked inside the range at some corners, so a host compares the code with its sensor's expected range.
+A host reads a conversion at each valid. The node capacitance of a branch is about count·10 ns / (R(code)·ln(1/(1−α))) after t_d is taken off, with R(code), α and t_d from the model (slitau/model.py) at the operating corner. An open sensor can read as locked inside the range at some corners, so a host compares the code with its sensor's expected range. Code 1 never reads as locked, because the clamp always moves it to 2.
+
+## Own node capacitance
+
+In differential mode ΔT/T̄ equals ΔC/C_node, where C_node is the sensor, the 2 pF of parasitic and the IP's own capacitance C_own on the sense node. C_own is the core's own sense node plus the Elmore share of the ladder and switch capacitance, so it depends on the code. The table gives the model's C_own at each code (the other branch at 10 pF), from the model bench's block simulations at each corner, so that a host can turn ΔT/T̄ into ΔC.
+
+@OWN_CAPACITANCE@
+
+The sensitivity row judges the whole chain against this. Its bench measures C_node of each branch in the same run, from two common-mode conversions at the lock code (10 and 10.5 pF on both branches, read where each sense node crosses 0.9 of the trip voltage), and compares the differential ΔT/T̄ of the ΔC pair with ΔC/C_node. Any asymmetry between the branches ahead of the comparators, in the ladders, the wiring or the sense nodes, shows in the row.
+
+## Single mode against supply and temperature
+
+In single mode T_pw follows the supply through the comparator's trip point and the temperature through rhigh and the trip point. The coefficients bench runs one conversion at code 13 with 10 pF at 1.08, 1.2 and 1.32 V (27 C) and at −20, 27 and 85 C (1.2 V), within each corner's process and passives.
+
+@COEFFICIENTS@
+
+At the typical corner 1 mV of supply moves T_pw by about 0.04 %, which a 10 pF sensor reads as about 5 fF. Where that matters the host uses the differential mode, in which both branches move together, or keeps one branch on a reference capacitor and reads the other against it.
 
 ## Operating conditions
 
@@ -43,7 +59,7 @@ The corners are typ (tt, 1.2 V, 27 C, typical passives), slow (ss, 1.08 V, −20
 
 ## Results
 
-Every row of the specification, with the project's own row for the off-phase pulse and the rows of the drawn core. Transistor figures come from the whole circuit with the range logic in ngspice through d_cosim. The drawn core is its Magic extraction (capacitance only) in every transistor bench, while the excitation buffer and the ladders stay schematic.
+Every row of the specification, with the project's own row for the off-phase pulse and the rows of the drawn leaves. Transistor figures come from the whole circuit with the range logic in ngspice through d_cosim. The excitation buffer, the ladder array and the core are their Magic extractions (capacitance only) in every transistor bench, while the wiring of the analog top between them stays estimated.
 
 @ROWS@
 
@@ -52,13 +68,15 @@ Every row of the specification, with the project's own row for the off-phase pul
 | Part | Area | Source |
 |---|---|---|
 | Drawn core (comparators, reset switches, XORs, ladder switches) | @CORE_AREA@ µm² | bounding box of the Magic layout |
+| Ladder array (both branches, 126 units and dummies) | @LADDERS_AREA@ µm² | bounding box of the Magic layout |
+| Excitation buffer | @EXBUF_AREA@ µm² | bounding box of the Magic layout |
 | Range logic, routed | @LOGIC_AREA@ µm² of standard cells, @CELL_COUNT@ cells | OpenROAD flow at 100 MHz |
 
-The ladder resistors and the excitation buffer are not drawn yet, so the whole IP's area is not given.
+The analog top that places the three leaves is not drawn yet, so the analog macro's area is not given.
 
 ## Curves
 
-The plots below are generated files, drawn by slitau/datasheet.py (`make datasheet`) from the run named under Results. The layout pictures are drawn by KLayout from the GDS of `make layout` and of the flow.
+The plots below are generated files, drawn by slitau/datasheet.py (`make datasheet`) from the run named under Results. The own-capacitance table at slow and fast and the coefficients come from @EXTRA_SOURCE@. The layout pictures are drawn by KLayout from the GDS of `make layout` and of the flow.
 
 ![T_pw against sensor capacitance at code 4](plots/tpw_against_c.png)
 
@@ -69,5 +87,9 @@ The plots below are generated files, drawn by slitau/datasheet.py (`make datashe
 ![Sensitivity error against ΔC](plots/sensitivity_error.png)
 
 ![Drawn core](slitau_core_layout.png)
+
+![Ladder array](plots/slitau_ladders_layout.png)
+
+![Excitation buffer](plots/slitau_exbuf_layout.png)
 
 ![Routed range logic](plots/slitau_ctrl_routed.png)
