@@ -29,13 +29,15 @@ a third XOR gives the difference pulse.
 
 The ladder segments run from 32 units at the sense end down to 1 unit at the ex end, with a
 transmission gate across each segment that is closed while its code bit is 0. The analog top,
-analog/slitau_afe.spice, holds the excitation buffer, both ladders and the core.
+analog/slitau_afe.spice, holds the excitation buffer, the ladder array and the core. Each of the
+three is drawn in Magic by a script of its own; the top's wiring between them is not drawn yet
+and carries estimated wire loads.
 
 | Block | File | What it does |
 |---|---|---|
-| slitau_exbuf | analog/slitau_exbuf.spice | NAND(exc, en), then an inverter chain to ex; rst with break-before-make against ex |
-| slitau_ladder | analog/slitau_ladder.spice | rhigh segments of 32, 16, 8, 4, 2 and 1 units of 23 kΩ, w = 1.5 µm |
-| slitau_ladder_sw | analog/slitau_ladder_sw.spice | six transmission gates with NOR(bit, not en) drivers, all open in power-down |
+| slitau_exbuf | analog/slitau_exbuf.spice, layout/slitau_exbuf.tcl | NAND(exc, en), then an inverter chain to ex; rst with break-before-make against ex; drawn |
+| slitau_ladders | analog/slitau_ladders.spice, layout/slitau_ladders.tcl | both ladders as one array of unit rhigh resistors (23 kΩ, w = 1.5 µm), segments of 32, 16, 8, 4, 2 and 1 units a branch, units of A and B alternating along every row; drawn |
+| slitau_ladder_sw | analog/slitau_ladder_sw.spice | six transmission gates with NOR(bit, not en) drivers, all open in power-down; each PMOS split in two with its middle node pulled to vss while open |
 | slitau_reset | analog/slitau_reset.spice | NMOS from sense to vss, gate rst |
 | slitau_comp | analog/slitau_comp.spice | long-channel first stage skewed for a high trip point, second inverter, output buffer; held off while rst is high |
 | slitau_xor | analog/slitau_xor.spice | static CMOS XOR, symmetric in its inputs |
@@ -56,7 +58,7 @@ analog/slitau_afe.spice, holds the excitation buffer, both ladders and the core.
 | count_a, count_b, count_diff | out | 9 each | pulse widths in clock periods |
 | sign | out | 1 | 1 when branch A trips last (C_A > C_B) |
 | valid | out | 1 | one-cycle strobe; counts, sign and locked change with it |
-| locked | out | 1 | the target lay inside the dead band before any clamp, the pulse did not clip, and it counted at least 300 (60 % fill); in single mode both branches |
+| locked | out | 1 | the target lay inside the dead band before any clamp, the pulse did not clip, it counted at least 300 (60 % fill), and the next code equals this one; in single mode both branches, in differential mode with a pulse on both |
 
 Codes start at 1 after every enable. A pulse's count is the longest run of high samples in its
 500-sample window, so a glitch before or after the pulse changes nothing, and a run still high at
@@ -195,15 +197,15 @@ run.
 | `make typ` | builds the range logic for d_cosim and the layout, then runs the whole front end at typ for 2, 10 and 50 pF, printing T_pw, fill and code for each conversion |
 | `make test` | sets up build/venv (NumPy, pytest, Matplotlib and cocotb 2.1.0 from PyPI) and runs the pytest cases |
 | `make check` | builds everything from source, runs `make test`, then `signoff run` on each configuration in signoff/ |
-| `make layout` | draws slitau_core with layout/slitau_core.tcl into build/layout (.mag and GDS) |
-| `make pex` | extracts the drawn core (`signoff extract`) into build/extracted |
+| `make layout` | draws every drawn block, layout/CELL.tcl into build/layout/CELL/ (.mag and GDS): slitau_core, slitau_ladders, slitau_exbuf |
+| `make pex` | extracts the drawn blocks (`signoff extract` of each analog configuration) into build/extracted |
 | `make layout-png` | redraws doc/slitau_core_layout.png from the GDS |
 | `make corners` | `make typ` at typ, slow and fast (doc/corners.md) |
 | `make mc` | the offset bench's 30 fixed-seed mismatch samples at typ and slow, each sample's offset and the 3σ figure (doc/corners.md) |
 | `make crossings` | block benches, lock (2 to 50 pF) and powerdown at the crossings of the supply and temperature ranges, outside CI (doc/crossings.md) |
 | `make model` | the model bench at typ, slow and fast, then the model's lock trajectories for 2, 3.3, 10, 22 and 50 pF beside the transistor lock runs that exist in build/ |
 | `make flow` | the OpenROAD flow of slitau_ctrl into build/flow, with a picture of the routed block |
-| `make datasheet` | both `signoff run`s, then doc/datasheet.md and its plots in doc/plots from those runs |
+| `make datasheet` | `signoff run` of every configuration, the model and coefficients benches at three corners, then doc/datasheet.md and its plots in doc/plots from those runs |
 
 `.ci/run` installs what these use and calls `make check`. Every make target puts build/venv
 first on PATH, so the sign-off post commands use its Python. Running `signoff` by hand needs
@@ -232,12 +234,13 @@ The project needs these tools on the path:
 | lock | benches/lock.sp | per-conversion T_pw, fill and codes; settle_conversions; off_phase_pulse_ns |
 | linearity | benches/linearity.sp | deviation_pct at code 4, points from 10 % to 90 % of T_on |
 | offset | benches/offset.sp | offset_pct from the pwm_a and pwm_b falling edges, 7 conversions |
-| sensitivity | benches/sensitivity.sp | gain_error_pct, diff_skew_ns, c_own_ff, 7 conversions |
+| sensitivity | benches/sensitivity.sp | gain_error_pct, diff_skew_ns, c_own_ff with c_node_a_ff and c_node_b_ff from two reference front ends, c_own_fit_ff, 7 conversions |
 | power | benches/power.sp | analog_uw over conversions 6 to 8 of 8 |
 | powerdown | benches/powerdown.sp | idd_na from a transient with en low |
 | core_comp | benches/core_comp.sp | trip point and fixed delay of both comparators inside the core |
 | comp, xor, exbuf, reset, ladder_sw, ladder | benches/*.sp | block figures against the architecture's budgets |
-| model | `python3 -m slitau.model bench`, decks in benches/model/ | the model's parameters, its trajectories, tpw_error_pct against one transistor conversion at 10 pF, noise_ff |
+| coefficients | benches/coefficients.sp | single mode's supply coefficient (%/V) and temperature coefficient (ppm/K) of T_pw at code 13 with 10 pF |
+| model | `python3 -m slitau.model bench`, decks in benches/model/ | the model's parameters and delay fit, its trajectories, tpw_error_pct against one transistor conversion at 10 pF, the same at code 1 with 2 pF and at the 2 and 50 pF lock codes, c_own_codeN_ff, noise_ff |
 | rtl | `python3 -m slitau.rtl_bench`, cases in benches/rtl/ | failures of the cocotb logic bench around the model, in Icarus |
 | rtl_reset | `python3 -m slitau.rtl_reset`, benches/rtl/reset_tb.sv | unknown_outputs after reset, in Icarus |
 | flow | `bash flow/run.sh` | route_violations, setup and hold slack at slow and fast, logic_area_um2, cell_count |
@@ -245,32 +248,52 @@ The project needs these tools on the path:
 The whole-circuit benches run slitau_ctrl in ngspice through d_cosim (benches/logic.inc), with
 a 100 MHz event-domain clock, kit sg13g2_buf_1 drivers on a logic supply of their own, and the
 analog blocks on vdda. Every logic output that reaches the analog also drives a marker bridge
-that sets a breakpoint 10 ps after its edge (doc/notes/cosim-timestep.md). Both configurations
-use the KLU solver (doc/notes/solver-operating-point.md). The pulse extractor,
-`python3 -m slitau.pulses`, reads the saved waveforms and prints the figures. It fails with a
-message naming the file and the cause on a damaged file: bytes that are not text, a last line
-without its newline, an on-phase more than 20 ns from 5 µs, logic levels that don't fit the
-given VDD, or a conversion count other than the bench's.
+that sets a breakpoint 10 ps after its edge (doc/notes/cosim-timestep.md). The wrapper
+rtl/slitau_cosim.sv moves sign and locked to the clock edge on which the codes change and
+turns valid into valid_toggle, a level that flips once per conversion, because d_cosim drops
+output changes when two clock edges of one analog step change outputs
+(doc/notes/cosim-lost-outputs.md). Every configuration uses the KLU solver
+(doc/notes/solver-operating-point.md). The pulse extractor, `python3 -m slitau.pulses`, reads
+the saved waveforms and prints the figures. In every whole-circuit run it checks that each code
+follows the range logic's update rule from the pulses before it (a count may be off by one
+sample), so a code that d_cosim lost, or a damaged code column, fails the run. It also fails,
+with a message naming the file and the cause, on bytes that are not text, a byte-order mark, a
+last line without its newline, a time step longer than the bench's largest, a file that ends
+less than 1 µs after its last ex fall, an ex that is inverted or is not the excitation, an
+on-phase more than 20 ns from 5 µs, logic levels that don't fit the given VDD, or a conversion
+count other than the bench's (doc/notes/extractor-damaged-files.md).
+
+The sensitivity row compares the differential ΔT/T̄ of the ΔC pair with ΔC/C_node, where C_node
+of each branch is measured in the same run from two more analog tops that convert at exactly the
+main run's codes, one with 10 pF and one with 10.5 pF on both branches: C_node = 0.5 pF·t₁₀ /
+(t₁₀.₅ − t₁₀), with both sense nodes timed to 0.9 of the trip voltage, before the comparator
+moves. The row therefore sees anything ahead of the comparators that makes the branches differ,
+as well as the comparators, XORs and delay (doc/notes/sensitivity-node-capacitance.md). The old
+in-run fit is printed beside it as c_own_fit_ff, and the datasheet tabulates the model's C_own
+per code and corner for a host that turns ΔT/T̄ into ΔC.
 
 The block benches are not run by `signoff run`, because no row names them. They run in
 `make crossings` and with `signoff sim`.
 
 ### Model
 
-slitau/model.py computes T_pw = (R_ladder + R_switches + R_out)·C_node·ln(1/(1−α)) + t_d, with
+slitau/model.py computes T_pw = τ·ln(1/(1−α)) + t_d, with τ = (R_ladder + R_switches + R_out)·C_node,
 C_node the sensor, the 2 pF parasitic, the core's own sense node and an Elmore share of the ladder
-and switch capacitances, and it counts the pulse in 10 ns samples and updates the code in the
+and switch capacitances, and t_d = t_fixed + t_slope·(1 V/µs / slope)^p, where the slope at the trip
+point is VDD·(1−α)/τ. The delay law is fitted on four ramps of the delay deck (code 1 with 2, 10
+and 50 pF and a slow 50 pF ramp with a 20 µs on-time), and the 10 pF lock ramp, outside the fit,
+prints its residual (doc/notes/model-delay-and-ladder-share.md). It counts the pulse in 10 ns samples and updates the code in the
 same integer arithmetic as the range logic, so it runs whole lock trajectories. Its model bench
 takes every parameter from block simulations at the corner (benches/model/blocks.sp and
 ramp.sp), through the netlists that signoff gives it, so the core is its extraction. It then
 simulates one conversion of the analog top at 10 pF at the model's lock code and prints the
-model's error against it. The noise figure is an estimate: a .noise run of the comparator's first
+model's error against it, and does the same for 2 pF at code 1 and for 2 and 50 pF at their lock
+codes. The noise figure is an estimate: a .noise run of the comparator's first
 stage and the ladder at the trip bias gives the input noise voltage, which the ramp slope turns
 into jitter and the model into femtofarads. The .noise deck selects the sparse solver after
-signoff's header, because ngspice refuses .noise under KLU. The model's c_own_ff (the core's sense
-node alone, about 130 fF) is not the sensitivity bench's c_own_ff (about 560 fF), which is taken
-from the ramp timing and so holds the ladder's share as well (the model's c_share_ff, about
-390 fF).
+signoff's header, because ngspice refuses .noise under KLU. The model's c_own_ff is the core's
+sense node alone (about 130 fF); its c_own_codeN_ff adds the ladder's share at code N, which is
+what the sensitivity bench's c_own_ff measures at the lock code.
 
 ### Logic bench and reset test
 
@@ -298,7 +321,13 @@ Planted faults, each a patch under tests/faults/ applied by signoff to a copy of
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| exbuf_rst_driver_gate: the rst driver's pull-down takes its gate from rsts | signoff/slitau.toml | row powerdown (about 0.1 to 0.27 mA with en low) |
-| switch_pmos_gate_on_gn: a ladder-switch PMOS gate drawn onto the gn track | signoff/slitau_core.toml | lvs |
+| afe_ladder_tops_on_supply: the ex ends of both ladders wired to vdda in the analog top | signoff/slitau.toml | row powerdown (each branch draws about VDD over the full-scale resistance with en low) |
+| switch_pmos_gate_on_gn: the gate of a ladder-switch PMOS half drawn onto the gn track | signoff/slitau_core.toml | lvs |
+| ladders_unit_crossed: one unit of branch A drawn into branch B's string | signoff/slitau_ladders.toml | lvs |
 | afe_code_bit_order: code bits 0 and 1 of branch A swapped on the core's instance line in the analog top | signoff/slitau.toml | row model_agreement (the model's block characterisation doesn't see it) |
 | ctrl_sign_swapped: the sign register compares the counts the wrong way round | signoff/slitau.toml | row rtl_bench |
+
+The buffer's earlier planted fault, its rst pull-down gated from rsts, was a schematic patch. Once
+every bench simulated the buffer's extraction it could no longer act, and the same slip can't be
+drawn without a redraw of that column, because the column's two gates share their poly. It was
+replaced by afe_ladder_tops_on_supply, a slip in the analog top, which is still a schematic.

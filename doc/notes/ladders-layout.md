@@ -2,7 +2,7 @@
 
 The array is drawn by layout/slitau_ladders.tcl from one unit that the kit's rhigh generator
 makes (w = 1.5 µm, l = 23.905 µm, bar 0, no guard ring, no head vias), placed 126 times with
-six dummies. Three things broke on the way to a clean DRC.
+ten dummies. Three things broke on the way to a clean DRC.
 
 Magic writes rhigh without nSD (7/0) and EXTBlock (111/0). Without them the kit's DRC deck does
 not see an rhigh resistor, and Magic's own GDS reader turns the body into nothing, so a GDS
