@@ -50,7 +50,7 @@ clean:
 	rm -rf build
 
 # Crossings of the supply and temperature ranges (benches/crossings.toml), outside CI
-CROSSINGS := slow,slow_high_supply,fast_low_supply,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot
+CROSSINGS := slow,slow_high_supply,fast_low_supply,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot,fast_cold
 CROSSING_SENSORS := 2p,3.3p,10p,22p,50p
 CROSSING_BLOCKS := comp xor exbuf reset ladder_sw ladder
 RUN_SOURCE = $$(if [ -z "$$(git status --porcelain)" ]; then echo "commit"; else echo "the working tree on top of commit"; fi) $$(git rev-parse --short HEAD)

@@ -183,12 +183,11 @@ the plan and of the first landing are in doc/design_review.rst.
 
 ## Release
 
-A release needs `signoff run --release` to end SIGNOFF PASS on both configurations,
-signoff/slitau.toml and signoff/slitau_core.toml. Every row of both is met now. What still
-stands in the way is the pending list, which holds three block budgets of the architecture that
-no row judges: the comparator's fixed delay at slow, the open ladder switch's leakage at fast,
-and the ladder's capacitance with its tap-wire estimates. `signoff run --release` has not been
-run.
+A release needs `signoff run --release` to end SIGNOFF PASS on every configuration in signoff/.
+What stands in the way is the pending list: the analog macro slitau_afe, whose drawn top and
+configuration are not built yet, and three budgets of the architecture that no row judges (the
+comparator's fixed delay at slow, its first-stage peak current at ff, 1.32 V and −20 C, and the
+CPU time of the sensitivity deck). `signoff run --release` has not been run.
 
 ## Using it
 

@@ -190,3 +190,16 @@ Not run with any attempt: the whole-circuit rows, the layout, LVS and extraction
 were left as they are. The rising gp edge of switch 0 (10 to 90%, leak_edges deck) takes 1.3 ns
 at slow on the drawn switch, 6.0 ns with attempt 1 and 4.2 ns with attempt 2, well inside the
 off-phase in which the code settles.
+
+## Drawn
+
+Attempt 1 is now the design. analog/slitau_ladder_sw.spice writes every PMOS as two 24 µm halves
+in series (four 6 µm fingers each, L 0.3 µm) with a 0.15/0.13 µm NMOS on gp that pulls their
+middle node to vss while the switch is open, and the slice of layout/slitau_core.tcl draws them
+in a fifth column with the middle node on an eighth track. The core grew from 61.8 × 62.0 µm to
+90.1 × 63.1 µm. drc and lvs of the core pass, and the planted fault switch_pmos_gate_on_gn now
+moves the gate of the half on the lower tap onto gn. The ladder_sw bench on the new block
+(`signoff sim signoff/slitau.toml ladder_sw --corner typ,slow,fast`) gives leak_na 0.026, 0.0043
+and 0.854 nA, leak_rail_na 1.59, 0.044 and 75.8 nA and r_on_ohm 628, 1765 and 410 Ω at typ, slow
+and fast, so the 1 nA budget is met. The whole-circuit rows on the redrawn core are in the
+README.
