@@ -60,7 +60,7 @@ Xpwm_a_step_load pwm_a_step_buffered pwm_a_step vddl 0 sg13g2_buf_1
 Xpwm_b_step_load pwm_b_step_buffered pwm_b_step vddl 0 sg13g2_buf_1
 Xpwm_diff_step_load pwm_diff_step_buffered pwm_diff_step vddl 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -70,116 +70,133 @@ corners, so a host compares the code with its sensor's expected range.
 
 ## Results
 
-The rows below come from `make datasheet` in a fresh clone of commit 23e9b43 with an empty HOME,
-which made doc/datasheet.md and its plots. An earlier `make datasheet` on commit 07543a4, which
-differs only in the datasheet's layout and in documents, gave the same figures. So did the CI
-run of commit 9de6f5a (`bash .ci/run` in a fresh clone with an empty HOME, 986 s on 8 cores),
-which also ends SIGNOFF PASS on both configurations, after the ladder-switch schematic took the
-drawn two fingers (doc/notes/ladder-switch-leakage.md).
-Its `signoff run signoff/slitau.toml` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught the three
-planted faults of that configuration, and ended SIGNOFF PASS. `signoff run
-signoff/slitau_core.toml` ended SIGNOFF PASS as well: DRC and LVS of the drawn core, the
-sensitivity row on its extraction at every corner, and the planted layout fault caught. The
-datasheet, doc/datasheet.md, holds every row at every corner from the same run, with its plots.
+The rows of the first table come from the CI run of commit bf60440 (`bash .ci/run` in a fresh
+clone with an empty HOME and the shared folder beside it, on 8 cores). Its `signoff run
+signoff/slitau.toml` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −20 C, res and
+cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught the three planted faults of that
+configuration, and ended SIGNOFF PASS. The same CI run then failed in signoff/slitau_core.toml:
+five of its twelve sensitivity runs stopped or ran out of time while other simulations of ours
+shared the machine (doc/notes/sensitivity-deck-stops.md). The sensitivity deck now sets
+rshunt = 1e12, and the second table comes from `signoff run` of the three analog configurations
+on the working tree on top of commit 170dd02 with that deck, each ending SIGNOFF PASS (DRC and
+LVS of their drawn block, their row on its extraction, and the planted faults of the core and the
+ladder array). The twelve sensitivity points of signoff/slitau.toml were run again with it by
+`signoff sim` (build/sens_all): @SENS_ALL@. The whole of CI has not been run on the final
+commit before it was submitted; CI runs it on submission.
 
-Every whole-circuit figure comes from the extracted core (capacitance only) with the excitation
-buffer, the ladders and the analog top as schematics that carry estimated wire loads. signoff
-labels these figures "schematic" because those blocks stay schematic. To check that a run used
-the extraction, look at the cells.spice of any run folder, for example
-build/signoff/slitau/spec/lock/typ_csense_10p_diff_0/cells.spice, whose second line reads
-"slitau_core, extracted by Magic".
+Every whole-circuit figure simulates the three drawn leaves as their Magic extractions
+(capacitance only): the excitation buffer, the ladder array and the core. Only the wiring of the
+analog top between them is still estimated. signoff labels these figures "schematic" because the
+analog top and the logic drivers are schematics. To check that a run used the extractions, look
+at the cells.spice of any run folder, for example
+build/signoff/slitau/spec/lock/typ_csense_10p_diff_0/cells.spice, which names slitau_exbuf,
+slitau_ladders and slitau_core as "extracted by Magic".
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typ: settle_conversions, 2/10/50 pF, single and differential | ≤ 5 | 3 | | | extracted | met |
-| settle: settle_conversions, same cases | ≤ 5 | 3 | 3 | 2 | extracted | met |
-| settle_3 (stretch) | ≤ 3 | 3 | 3 | 2 | extracted | met |
-| linearity: deviation from the best-fit line, % of T_on | ≤ 1 | 0.034 | 0.045 | 0.024 | extracted | met |
-| offset: 10 pF pair, 3σ of 30 mismatch samples, % | ±3 | −1.28 / +1.23 | −1.30 / +1.20 | | extracted | met |
-| sensitivity (models configuration): worst of four ΔC, % | ±3 | −0.41 | −0.55 | −0.36 | extracted | met |
-| sensitivity (analog configuration): worst of four ΔC, % | ±3 | −0.42 | −0.55 | −0.36 | extracted | met |
-| power: analog supply, 50 pF on both branches, µW | ≤ 40 | 12.6 | | | extracted | met |
-| powerdown: analog supply current with en low, nA | ≤ 200 | 3.3 | 0.36 | 94.8 | extracted | met |
-| off_phase_pulse (project row): longest pwm pulse outside the on-phases, ns | ≤ 10 | 1.57 | 2.53 | 1.19 | extracted | met |
-| model_agreement: model T_pw at 10 pF against one transistor conversion, % | ±2 | −0.14 | (+0.53) | (+0.05) | model and extracted | met |
-| noise (stretch): input-referred at 10 pF, fF, estimate | ≤ 5 | 1.58 | (1.44) | (2.10) | model | met |
-| rtl_bench: failures of the logic bench, 24 cases | 0 | 0 | | | RTL in Icarus, model | met |
+| settle: settle_conversions, same cases | ≤ 5 | 3 | 2 | 2 | extracted | met |
+| settle_3 (stretch) | ≤ 3 | 3 | 2 | 2 | extracted | met |
+| linearity: deviation from the best-fit line, % of T_on | ≤ 1 | 0.031 | 0.044 | 0.024 | extracted | met |
+| offset: 10 pF pair, 3σ of 30 mismatch samples, % | ±3 | −1.48 / +1.53 | −1.49 / +1.55 | | extracted | met |
+| sensitivity (models configuration): worst of four ΔC, % | ±3 | −0.74 | −0.87 | −0.61 | extracted | met |
+| power: analog supply, 50 pF on both branches, µW | ≤ 40 | 12.7 | | | extracted | met |
+| powerdown: analog supply current with en low, nA | ≤ 200 | 3.9 | 0.43 | 107.1 | extracted | met |
+| off_phase_pulse (project row): longest pwm pulse outside the on-phases, ns | ≤ 10 | 1.91 | 3.05 | 1.51 | extracted | met |
+| model_agreement: model T_pw at 10 pF against one transistor conversion, % | ±2 | −1.26 | | | model and extracted | met |
+| noise (stretch): input-referred at 10 pF, fF, estimate | ≤ 5 | 1.76 | | | model | met |
+| rtl_bench: failures of the logic bench, 25 cases | 0 | 0 | | | RTL in Icarus, model | met |
 | rtl_reset: outputs unknown after reset | 0 | 0 | | | RTL in Icarus | met |
 | flow_routed: router violations | 0 | 0 | | | routed logic | met |
 | flow setup slack at slow / fast, ns | ≥ 0 | | 4.37 | 4.74 | routed logic | met |
-| flow hold slack at slow / fast, ns | ≥ 0 | | 0.288 | 0.122 | routed logic | met |
-| core_area (stretch): bounding box of slitau_core, µm² | | 3827 | | | layout | printed |
+| flow hold slack at slow / fast, ns | ≥ 0 | | 0.278 | 0.118 | routed logic | met |
 
-Figures in parentheses are printed at corners that the specification doesn't set for the row, by
-`signoff sim signoff/slitau.toml model --corner slow,fast` in the same make datasheet run. The
-flow rows sit at typ in the table of signoff, because the flow times its slow and fast Liberty
-corners inside one run.
+| Analog configuration, row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| slitau_core: sensitivity on the extracted core, worst of four ΔC, % | ±3 | −0.67 | −0.79 | −0.56 | met |
+| slitau_ladders: linearity on the extracted array, % of T_on | ≤ 1 | 0.022 | 0.033 | 0.018 | met |
+| slitau_exbuf: powerdown on the extracted buffer, nA | ≤ 200 | 4.4 | 0.50 | 111.5 | met |
+| core_area, ladders_area, exbuf_area (stretch), µm² | | 5685 / 8997 / 273 | | | printed |
 
-The core is 61.8 µm × 62.0 µm. Branch B is the mirror image of branch A, and the first-stage
-devices of both comparators sit side by side at the axis in one orientation with dummies at the
-row ends. The picture is generated by layout/render_png.py (`make layout-png`) from the GDS of
-`make layout`.
+The sensitivity row now measures C_node of each branch in the same run (the Benches section
+below), so it judges the whole chain from the ladders to the XORs. Its c_own_ff at the lock code
+is 760, 700 and 548 fF at typ, slow and fast, the two branches within 0.1 fF of each other, and
+the old in-run fit (c_own_fit_ff) reads 18 to 26 fF more.
+
+The core is 90.1 µm × 63.1 µm (it grew by 28.3 µm with the split-PMOS ladder switches), the
+ladder array 160.4 µm × 56.1 µm and the buffer 26.0 µm × 10.5 µm. Branch B of the core is the
+mirror image of branch A, and the first-stage devices of both comparators sit side by side at the
+axis in one orientation with dummies at the row ends. In the array the units of A and B alternate
+along both rows, with a dummy at each row end, and the taps of both branches leave along the
+bottom edge. The pictures are generated by layout/render_png.py from the GDS of `make layout`.
 
 ![slitau_core layout](doc/slitau_core_layout.png)
 
-The range logic, routed at 100 MHz by the flow, is pictured in the datasheet
-(doc/plots/slitau_ctrl_routed.png, redrawn by layout/render_png.py from the flow's final GDS of
-the make datasheet run on commit 23e9b43). It holds 1841 cells with 27,904 µm² of standard
-cells (fillers not counted) on a die of 329.5 µm square at 30 % utilisation. Synthesis alone
-gives 1,806 cells, 214 of them flip-flops. Most of the logic is the two 18-bit dividers and the
-code update. The setup slack at slow is set by the 5 ns bound on the asynchronous inputs; the
-worst path between registers has 5.98 ns. One flow run took 3 min 43 s of wall time and 360 s of
-CPU with two threads (measured by `/usr/bin/time` around flow/run.sh).
+![slitau_ladders layout](doc/plots/slitau_ladders_layout.png)
 
-Lock in single mode, same run (final code and the fill of the last of ten conversions):
+The range logic, routed at 100 MHz by the flow, holds 1834 cells with 27,916 µm² of standard cells
+(fillers not counted) on a die of 329.5 µm square at 30 % utilisation (same CI run). Most of the
+logic is the two 18-bit dividers and the code update. The setup slack at slow is set by the 5 ns
+bound on the asynchronous inputs.
+
+Lock in single mode, same run (settle conversion, final code and the fill of the last of ten
+conversions; differential mode gave the same):
 
 | Sensor | typ | slow | fast |
 |---|---|---|---|
-| 2 pF | code 39, 81.3 % | code 34, 80.9 % | code 48, 79.7 % |
-| 10 pF | code 13, 79.6 % | code 11, 77.9 % | code 16, 77.7 % |
-| 50 pF | code 3, 79.6 % | code 2, 63.6 % | code 4, 84.9 % |
+| 2 pF | 3, code 38, 80.2 % | 2, code 31, 79.3 % | 2, code 48, 80.5 % |
+| 10 pF | 2, code 13, 81.2 % | 2, code 11, 79.1 % | 2, code 16, 78.9 % |
+| 50 pF | 1, code 3, 80.2 % | 1, code 2, 63.9 % | 2, code 4, 85.7 % |
 
-The 2 pF sensor at typ now holds code 39 from conversion 3. Before the range-logic repairs it
-stepped to 38 at conversion 5, because the dead band was 0.5 on downward moves
-(doc/notes/range-logic-repairs.md).
+The model bench in the same run fits the comparator's delay on four ramps (t_fixed −11.4 ns,
+t_slope 23.8 ns, p 0.17 at typ), and the 10 pF lock ramp, outside the fit, lies within 0.48 ns of
+it. The model is −1.26 % off the transistors at 10 pF, −0.95 % for 2 pF at code 38 and +0.08 % for
+50 pF at code 3, but −6.1 % for 2 pF at code 1, beyond the 2 % that we aim at (pending list,
+doc/notes/model-delay-and-ladder-share.md). The datasheet tabulates the IP's own node
+capacitance per code and corner from the same bench (c_own_codeN_ff, 624 fF at code 13 at typ).
+The sensitivity bench measures 760 fF there, because the model's blocks leave out the analog
+top's estimated wires and take the switch capacitance at mid-rail, so the table understates
+C_own by about 1 % of C_node. The datasheet says so.
 
-The model (`make model`, run in the same clone after the datasheet) gives the same final codes as these transistor runs for 2, 10 and 50 pF
-at all three corners. Its first pulse at code 1 is longer than the transistors' (153.8 against
-137 ns for 2 pF at typ), because t_d is taken on the 10 pF lock ramp and R_on at mid-rail, so
-the second code of a small sensor differs (25 against 31 at typ) while the lock code is the
-same. Its parameters at typ are R_unit 23.0 kΩ, R_on 628 Ω, R_out 308 Ω, α 0.6495 and t_d
-23.5 ns, with 132 fF of the core's own sense node and 387 fF of Elmore share from the ladder at
-code 13.
-
-Block figures, from `signoff sim signoff/slitau.toml core_comp comp --corner typ,slow,fast`
-on commit ac0b9fe (no row judges them; the budgets are the architecture's block table). The
-core_comp bench simulates the extracted core, the comp bench the schematic of its
-block, which has no wire loads since the core was drawn.
+Block figures on the redrawn core and the drawn blocks (no row judges them; the budgets are the
+architecture's block table). The core_comp rows come from `signoff sim signoff/slitau.toml
+core_comp --corner typ,slow,fast` on the working tree of commit bf60440, the ladder, buffer and
+switch rows from the benches on the extractions and schematics named, and the coefficients from
+`signoff sim signoff/slitau.toml model coefficients --corner typ,slow,fast` on the three
+extractions (working tree on top of commit 170dd02, build/datasheet/extra).
 
 | Figure | typ | slow | fast | Budget |
 |---|---|---|---|---|
 | comparator trip point in the core, share of VDD | 0.650 | 0.580 | 0.722 | 0.56 to 0.74 |
-| comparator fixed delay in the extracted core, ns | 16.0 | 23.8 | 12.7 | ≤ 15 at slow, missed |
-| comparator fixed delay, schematic, ns | 13.0 | 17.5 | 11.7 | ≤ 15 at slow, missed |
-| comparator hold after rst rises, schematic, ns | 0.76 | 1.46 | 0.29 | |
-| comparator input capacitance, schematic, fF | 112 | 100 | 121 | ≤ 150 |
-| comparator peak first-stage current, schematic, µA | 3.06 | 1.47 | 4.64 | ≤ 5 at fast |
+| comparator fixed delay in the extracted core, ns | 16.3 | 24.2 | 12.9 | ≤ 15 at slow, missed |
+| comparator peak first-stage current, schematic, µA | 3.06 | 1.47 | 4.64 | ≤ 5 at fast and every crossing; 5.98 at ff, 1.32 V, −20 C, missed |
+| ladder distributed capacitance a branch, extracted array, fF | 353.3 | 352.3 | 353.9 | ≤ 360 |
+| ex output resistance high / low, extracted buffer, Ω | 300 / 166 | 342 / 203 | 267 / 166 | ≤ 500 at slow |
+| break-before-make rst to ex / ex to rst, extracted buffer, ns | 0.97 / 0.95 | 1.37 / 1.38 | 0.74 / 0.66 | ≥ 0.3 at fast |
+| open ladder-switch leakage, schematic, nA | 0.026 | 0.0043 | 0.854 | ≤ 1 at fast |
+| ladder-switch on-resistance at mid-rail, schematic, Ω | 628 | 1765 | 410 | ≤ 2000 at slow |
+| single mode, code 13, 10 pF: T_pw supply coefficient, %/V | +40.6 | +30.2 | +28.6 | stated in the datasheet |
+| single mode, code 13, 10 pF: T_pw temperature coefficient, ppm/K | −872 | −914 | −814 | stated in the datasheet |
 
-The crossings of the supply and temperature ranges, with every block budget, are in
-doc/crossings.md, and `make corners` and `make mc` in doc/corners.md. Those runs were made on
-commits b01a7f5 and cbace0b, before the range-logic repairs, so their lock codes and settle
-figures predate them. Misses of block budgets (comparator fixed delay, open ladder-switch
-leakage at fast, ladder capacitance with its tap wires) stand in signoff/pending with their
-figures.
+A 2 pF sensor at ss, 1.08 V, 85 C with bcs passives, the case that the ladder's capacitance budget
+protects, locks at code 60 (80.7 %) on the three extractions (`signoff sim benches/crossings.toml
+lock --corner slow_bcs_hot --at csense=2p --at diff=0` on commit bf60440's working tree), within
+the 61 that the architecture allows. The crossings of the supply and temperature ranges, with
+every block budget, are in doc/crossings.md, and the corner and mismatch figures in
+doc/corners.md.
 
-One whole-circuit lock run on the extracted core (slow, 50 pF, single mode, 103 µs) took 44.2 s
-of CPU on one thread (ngspice 45, num_threads = 1, run alone with `/usr/bin/time` around
-`signoff sim`). The model bench costs about 25 s of ngspice CPU at one corner and the logic bench
-about 60 s, 40 s of it for the block simulations of three corners.
+One whole-circuit lock run on the three extractions (slow, 50 pF, single mode, 103 µs) took 98 s
+of CPU on one thread (ngspice 45, `/usr/bin/time` around `signoff sim`, while the machine also ran
+other simulations), against the architecture's 60 s; 44.2 s with the schematic ladders and buffer
+and the smaller core. One sensitivity run with its two reference front ends takes about 330 s.
+Both stand on the pending list. The model bench costs about 100 s of ngspice CPU at one corner.
+In the CI run of commit bf60440 the rows of signoff/slitau.toml took 1574 s and its faults 178 s
+on 8 cores, and the core's twelve sensitivity runs about 12 minutes (712 s in the later run of
+that configuration). From these parts we estimate CI as a whole at about 70 minutes, over the 30
+that we aim at (pending list).
 
 Design failures met on the way, with their causes and fixes, are in doc/notes/. The reviews of
-the plan and of the first landing are in doc/design_review.rst.
+the plan and of the landings are in doc/design_review.rst.
 
 ## Release
 

@@ -35,6 +35,13 @@ In differential mode ΔT/T̄ equals ΔC/C_node, where C_node is the sensor, the 
 
 @OWN_CAPACITANCE@
 
+The model's table understates C_own. At the lock code of a 10 pF pair the sensitivity bench
+of the CI run of commit bf60440 measures it directly (c_own_ff, the mean of both branches): 760 fF at typ (code 13), 700 fF at
+slow (code 11) and 548 fF at fast (code 16), against the model's 624 fF at typ and 504 fF at fast
+for the same codes. The model's blocks leave out the analog top's estimated wires and take the
+switch capacitance at mid-rail. A host that needs ΔC to better than about 1 % should calibrate
+C_own at its operating code, for example with a known ΔC.
+
 The sensitivity row judges the whole chain against this. Its bench measures C_node of each branch in the same run, from two common-mode conversions at the lock code (10 and 10.5 pF on both branches, read where each sense node crosses 0.9 of the trip voltage), and compares the differential ΔT/T̄ of the ΔC pair with ΔC/C_node. Any asymmetry between the branches ahead of the comparators, in the ladders, the wiring or the sense nodes, shows in the row.
 
 ## Single mode against supply and temperature

@@ -36,3 +36,17 @@ current. No current then flows along the strings, and each segment's distributed
 fed half from either end. With that the model's T_pw at 10 pF at typ is 0.32 % short of the
 transistor conversion, and 2 pF at code 1, 2 pF at code 39 and 50 pF at code 3 are within 0.42,
 0.50 and 0.52 %.
+
+## On the three extractions
+
+With the ladder array, the buffer and the redrawn core all extracted (the model bench in the CI
+run of commit bf60440), the model is further off than on the schematics: −1.26 % at 10 pF
+(tpw_error_pct, the model_agreement row, still inside ±2 %), −0.95 % for 2 pF at code 38 and
++0.08 % for 50 pF at code 3, but −6.1 % for 2 pF at code 1 (142.9 against 152.1 ns), against the
+2 % that we aim at. The delay fit is not the cause: its ramps sit within 0.2 ns of it, and the
+10 pF lock ramp within 0.48 ns. The ramp itself is: at code 1 the model's RC ramp to the trip
+point is 5.5 % short with 2 pF (134.8 against 142.6 ns in the delay deck) and 1.4 % long with
+50 pF. Both point at the five closed switches that a code-1 ramp runs through, whose resistance
+and capacitance the model takes at mid-rail, while the split-PMOS switches of the redrawn core
+change most with the tap level. A sweep of the closed switches' resistance and capacitance over
+the ramp has not been made; it is the next step.
