@@ -81,7 +81,8 @@ rshunt = 1e12, and the second table comes from `signoff run` of the three analog
 on the working tree on top of commit 170dd02 with that deck, each ending SIGNOFF PASS (DRC and
 LVS of their drawn block, their row on its extraction, and the planted faults of the core and the
 ladder array). The twelve sensitivity points of signoff/slitau.toml were run again with it by
-`signoff sim` (build/sens_all): @SENS_ALL@. The whole of CI has not been run on the final
+`signoff sim` (build/sens_all): worst −0.74, −0.87 and −0.61 % at typ, slow and fast, within
+0.01 % of the CI run's figures in the table. The whole of CI has not been run on the final
 commit before it was submitted; CI runs it on submission.
 
 Every whole-circuit figure simulates the three drawn leaves as their Magic extractions
