@@ -9,7 +9,8 @@ at 25 ns, the first logic edge, one at slow at 11.065 µs (trouble with node vdd
 at typ was still running after signoff's 30 minutes. The runs at fast also printed a singular
 matrix warning at the operating point for the pull-up stack node of the differential XOR in one
 of the reference tops, although they ran through. The typ case at dc = 250 fF repeated the stop
-at 25 ns alone on the machine.
+at 25 ns in a run of its own. Other simulations of ours shared the machine during the CI run,
+which may explain the run that ran out of time.
 
 The schematics carry no wire capacitance since they were drawn, so in that configuration several
 nodes of the three buffers and of the XOR stacks have only device capacitance, and three tops
