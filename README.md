@@ -76,7 +76,7 @@ signoff/slitau.toml` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
 cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught the three planted faults of that
 configuration, and ended SIGNOFF PASS. The same CI run then failed in signoff/slitau_core.toml:
 five of its twelve sensitivity runs stopped with a timestep too small or ran out of time, and a
-stop at 25 ns repeated with the machine otherwise idle (doc/notes/sensitivity-deck-stops.md). The sensitivity deck now sets
+stop at 25 ns repeated in a run of its own (doc/notes/sensitivity-deck-stops.md). The sensitivity deck now sets
 rshunt = 1e12, and the second table comes from `signoff run` of the three analog configurations
 on the working tree on top of commit 170dd02 with that deck, each ending SIGNOFF PASS (DRC and
 LVS of their drawn block, their row on its extraction, and the planted faults of the core and the
