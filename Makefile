@@ -40,11 +40,26 @@ venv:
 		echo "$(PYTHON_PACKAGES)" > $(VENV)/packages; \
 	fi
 
+# The configurations run side by side, because each one's short tail leaves cores idle. Each
+# log is printed whole once all have ended, with the configuration's exit code and wall time.
 check: cosim layout test
+	@rm -rf build/check && mkdir -p build/check
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( begin=$$(date +%s); $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; code=$$?; \
+		  echo "$$code $$(( $$(date +%s) - begin ))" > build/check/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		cat build/check/$$name.log; \
+		read code seconds < build/check/$$name.status || { code=1; seconds=unknown; }; \
+		echo "== $$config: exit $$code, $$seconds s wall"; \
+		[ "$$code" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

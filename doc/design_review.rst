@@ -386,3 +386,114 @@ whose part is not built yet name the part that will cover them.
      - Low
      - They go in an include that only signoff/slitau.toml's benches read.
      - The macro's configuration, when the macro's top is drawn.
+
+Review of the drawn-leaves landing
+----------------------------------
+
+The landed design, with the ladder array, the excitation buffer and the core drawn and extracted
+into every bench, was run from a clean clone with an empty HOME, with further sensors,
+crossings, leaky sensors, a sensor step, an enable glitch, a re-enable, an unequal pair, a
+sensitivity deck with 10 fF more on sense_a, a separate logic bench with broken copies of the
+logic and damaged waveform files. Every run locked within five conversions; the cases below are
+what broke or came close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - CI took 2533 s on a clean clone and 3221 s at the landing, against the 30 minutes aimed
+       at. The offset rows (60 runs of 7 conversions at reltol 1e-4) and the sensitivity rows
+       (24 runs with two reference front ends each) made about 85 % of it.
+     - High
+     - Offset runs 5 conversions at reltol 5e-4, the sensitivity deck has one analog top with a
+       sensor step, and the configurations run side by side in ``make check``.
+     - The CI time in the README, with each configuration's wall time from one run.
+   * - 41
+     - One slow 50 pF lock run cost 71.6 s of CPU alone, against 60 s, and where the time went
+       had not been measured.
+     - Medium
+     - Profiled with ngspice's statistics and ``perf``: PSP evaluation is about 70 % of the run,
+       and the redrawn core's 300 PSP instances (210 in its schematic) raised it. Three levers
+       were tried and recorded; none held every figure and cut the cost, so the budget stays
+       open.
+     - doc/notes/lock-run-cost.md; the pending list.
+   * - 42
+     - The model was 6.1 % short at code 1 with 2 pF, and its C_own at the 10 pF lock code was
+       624 fF where the sensitivity bench measured 760 fF.
+     - Medium
+     - The model takes the closed switches' resistance and capacitance over the ramp's levels
+       and the top's wires, and reads C_own as the bench does. Code 1 is within 0.5 % at every
+       corner and C_own within 2 % at typ and fast; at slow it is 747 against 699 fF after three
+       recorded attempts.
+     - Model bench figures tpw_error_code1_pct and c_own_lock_ff against the sensitivity bench's
+       c_own_ff; doc/notes/model-delay-and-ladder-share.md.
+   * - 43
+     - A 2 pF sensor with 5 MΩ of leakage at fast needs four conversions (codes 1, 33, 43, 40,
+       41), over the stretch row's three.
+     - Low
+     - The datasheet gives the leakage at which lock takes longer than three conversions at each
+       corner, from the model, whose pulses lie within 0.4 % of a transistor run at fast with
+       2 pF and 117 MΩ.
+     - Model bench figures leak_3conv_2p_mohm, leak_3conv_10p_mohm and leak_3conv_50p_mohm; the
+       datasheet's leakage table.
+   * - 44
+     - Power-down at fast rose from 94.8 to 107.1 nA when the buffer and the array were drawn.
+     - Low
+     - None yet. A leak budget per block belongs with the drawn macro.
+     - Row powerdown at every corner (107.1 nA at fast).
+
+Review of the run-time plan
+---------------------------
+
+A reviewer who had no part in the plan read its sensitivity reading and run-time budgets against
+the specification and the landed design, and worked the cases from the landed figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - C_node from one reference top with 10.5 pF, against the main top's own branches, makes the
+       figure follow any difference between the two tops: 20 fF more on each sense net of the
+       main top at slow prints +5.8 % where the IP's error is −0.16 %.
+     - High
+     - Both points of a branch come from the main top: its sensors step by 0.5 pF in reset after
+       the measured conversions, and one more conversion runs at the lock code.
+     - Row sensitivity at every corner; pytest cases for a known C_node and an asymmetric pair;
+       a scratch run with 10 fF more on sense_a (below).
+   * - 46
+     - A step that fails the run whenever the code moves would fail almost every CI run, since a
+       3.9 % step lowers the target by 0.51 codes at code 13.
+     - Medium
+     - The stepped conversion comes last. Only its own code is checked against the measured
+       ones, and the code after it is not read.
+     - pytest case with the stepped conversion at another code, which must fail.
+   * - 47
+     - A sensitivity run with two reference tops costs about three lock runs, over the 1.5
+       allowed.
+     - Medium
+     - One top with the step, six conversions.
+     - The sensitivity run's CPU in the README.
+   * - 48
+     - The lock and span-2 budgets lie below the floor that the 17.3 ns step sets at today's cost
+       of a time point, and no listed bench change touches that cost.
+     - Medium
+     - The profile names the lever (fewer PSP evaluations); none of those tried held every
+       figure.
+     - doc/notes/lock-run-cost.md.
+   * - 49
+     - The CI parts quoted did not add up to the measured total.
+     - Low
+     - Each configuration's wall time is printed by ``make check`` and quoted from one run.
+     - The README's CI line.

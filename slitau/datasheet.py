@@ -297,6 +297,30 @@ def own_capacitance_table(logs):
     return "\n".join(lines)
 
 
+# Sensor leakage at which the lock first takes a fourth conversion, from the model bench
+LEAKAGE_SENSORS = (("2p", "2 pF"), ("10p", "10 pF"), ("50p", "50 pF"))
+
+
+def leakage_table(logs):
+    """Rows of sensor against corner from the model bench's leak_3conv_NAME_mohm figures."""
+    figures = {corner: read_figures(path) for corner, path in logs.items()}
+    for corner, found in figures.items():
+        missing = [f"leak_3conv_{name}_mohm" for name, _ in LEAKAGE_SENSORS
+                   if f"leak_3conv_{name}_mohm" not in found]
+        if missing:
+            raise DatasheetError(f"{logs[corner]}: no {', '.join(missing)}")
+        for name, _ in LEAKAGE_SENSORS:
+            if not found[f"leak_3conv_{name}_mohm"] > 0:
+                raise DatasheetError(f"{logs[corner]}: leak_3conv_{name}_mohm is not a positive resistance")
+    corners = [corner for corner in CORNERS if corner in figures]
+    lines = ["| Sensor | " + " | ".join(f"{corner}, MΩ" for corner in corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    for name, about in LEAKAGE_SENSORS:
+        lines.append(f"| {about} | " + " | ".join(f"{figures[corner][f'leak_3conv_{name}_mohm']:.3g}"
+                                               for corner in corners) + " |")
+    return "\n".join(lines)
+
+
 COEFFICIENTS = (("tpw_ns", "T_pw at code 13 with 10 pF", "ns", "{:.0f}"),
                 ("supply_coeff_pct_per_v", "Supply coefficient of T_pw", "%/V", "{:+.1f}"),
                 ("temp_coeff_ppm_per_k", "Temperature coefficient of T_pw", "ppm/K", "{:+.0f}"))
@@ -536,6 +560,7 @@ def main(argv=None):
             "LOGIC_AREA": format_value(logic_area),
             "CELL_COUNT": str(int(cell_count)),
             "OWN_CAPACITANCE": own_capacitance_table(model_logs),
+            "LEAKAGE": leakage_table(model_logs),
             "COEFFICIENTS": coefficient_table(coefficient_logs),
             "EXTRA_SOURCE": arguments.extra_source,
             "GENERATED": f"{GENERATED} from doc/datasheet.in.md and {arguments.source}. "

@@ -38,6 +38,8 @@ CODE_LOW = 2
 CODE_HIGH = 63
 DEAD_BAND_EIGHTHS = 5
 TRIP_SHARE = 0.9
+STEP_QUIET = 1e-6
+SENSE_GROUND = 1e-3
 BYTE_ORDER_MARKS = ((b"\xef\xbb\xbf", "UTF-8"), (b"\xff\xfe", "UTF-16 little-endian"),
                     (b"\xfe\xff", "UTF-16 big-endian"))
 
@@ -238,18 +240,17 @@ def check_steps(wave, max_step):
             f"{max_step * 1e9:.4g} ns ({wide.size} such gaps; rows missing?)")
 
 
-def find_conversions(wave, vdd, name="ex"):
+def find_conversions(wave, vdd):
     level = vdd / 2
-    label = normalize_name(name)
 
     # Every bench starts with en low, so the excitation starts in its off-phase.
-    if wave.signal(name)[0] >= level:
+    if wave.signal("ex")[0] >= level:
         raise PulseError(
-            f"{wave.path}: signal '{label}' is high at the start of the file, where the excitation is still "
+            f"{wave.path}: signal 'ex' is high at the start of the file, where the excitation is still "
             f"in its off-phase (ex inverted, on-phase levels reversed?)")
 
-    rises = wave.crossings(name, level, True)
-    falls = wave.crossings(name, level, False)
+    rises = wave.crossings("ex", level, True)
+    falls = wave.crossings("ex", level, False)
     found = []
     for rise in rises:
         later = falls[falls > rise]
@@ -260,13 +261,13 @@ def find_conversions(wave, vdd, name="ex"):
     for conversion in found:
         if abs(conversion.t_on - T_ON_NOMINAL) > T_ON_TOLERANCE:
             raise PulseError(
-                f"{wave.path}: signal '{label}' is high for {conversion.t_on * 1e6:.6g} us in on-phase "
+                f"{wave.path}: signal 'ex' is high for {conversion.t_on * 1e6:.6g} us in on-phase "
                 f"{conversion.number}, not {T_ON_NOMINAL * 1e6:g} us within {T_ON_TOLERANCE * 1e9:g} ns "
-                f"({on_phase_cause(rises, conversion, label)})")
+                f"({on_phase_cause(rises, conversion)})")
     return found
 
 
-def on_phase_cause(rises, conversion, label):
+def on_phase_cause(rises, conversion):
     """Tell a wrong time scale from a column that is not the excitation at all."""
     if rises.size < 2:
         return "wrong time scale, or not the excitation?"
@@ -276,7 +277,7 @@ def on_phase_cause(rises, conversion, label):
         if abs(duty - T_ON_NOMINAL / PERIOD_NOMINAL) < DUTY_SKEW:
             return "its period is right, so an edge of the excitation is late or early"
         return (f"it rises every {period * 1e6:.4g} us but does not look like the 100 kHz excitation, "
-                f"with its 50 % duty cycle (a pwm signal saved as '{label}'?)")
+                f"with its 50 % duty cycle (a pwm signal saved as 'ex'?)")
     if abs(duty - T_ON_NOMINAL / PERIOD_NOMINAL) < DUTY_SKEW:
         return f"its period is {period * 1e6:.6g} us, not {PERIOD_NOMINAL * 1e6:g} us: wrong time scale?"
     return (f"its period is {period * 1e6:.6g} us and its duty cycle {duty * 100:.1f} %: "
@@ -623,17 +624,20 @@ def lock(path, vdd, diff, conversions=10, max_step=None, rule=True):
 
 # Measured conversions after lock
 
-def measured_rows(wave, vdd, conversions, measured, what, rule, max_step):
+def measured_rows(wave, vdd, conversions, measured, what, rule, max_step, after=0):
+    """The measured conversions, last in the run but for the after conversions that follow them."""
     found = find_conversions(wave, vdd)
     check_steps(wave, max_step)
     expect_conversions(wave, found, conversions, what)
     check_tail(wave, found)
     if rule:
+        # The codes that follow the after conversions are not read, so the rule ends at their own codes.
         every = code_rows(wave, found, vdd)
-        check_code_rule(wave, every, codes_after(wave, every, vdd), diff=True)
+        checked = len(every) - after
+        check_code_rule(wave, every[:checked], codes_after(wave, every, vdd)[:checked], diff=True)
 
     rows = []
-    for conversion in found[-measured:]:
+    for conversion in found[len(found) - after - measured:len(found) - after]:
         row = {
             "conversion": conversion,
             "code_a": sample_code(wave, "ca", conversion.middle, vdd),
@@ -651,7 +655,7 @@ def measured_rows(wave, vdd, conversions, measured, what, rule, max_step):
     if len(codes) != 1:
         listed = ", ".join(f"{row['code_a']}/{row['code_b']}" for row in rows)
         raise PulseError(
-            f"{wave.path}: signals 'ca*'/'cb*' not locked over the last {measured} conversions (codes {listed})")
+            f"{wave.path}: signals 'ca*'/'cb*' not locked over the {measured} measured conversions (codes {listed})")
     return rows
 
 
@@ -694,63 +698,92 @@ def rising_through(wave, name, level, conversion):
     return float(found[0])
 
 
-def reference_conversions(wave, vdd, found, suffix):
-    """On-phases of a reference instance, which runs on the same exc as the main one."""
-    name = f"ex_{suffix}"
-    own = find_conversions(wave, vdd, name)
-    if len(own) != len(found):
+def step_span(wave, found, measured, stepped):
+    """Start and end of the sensor step, which must lie in the off-phase before the stepped conversion."""
+    values = wave.signal("step")
+    if abs(values[0]) > STEP_QUIET or abs(values[-1] - 1) > STEP_QUIET:
         raise PulseError(
-            f"{wave.path}: signal '{name}' has {len(own)} complete on-phases and 'ex' has {len(found)} "
-            f"(not on the same exc?)")
-    for mine, main in zip(own, found):
-        if abs(mine.rise - main.rise) > EDGE_LEAD:
+            f"{wave.path}: signal 'step' runs from {values[0]:.4g} to {values[-1]:.4g}, not from 0 to 1 "
+            f"(the sensor step did not happen)")
+    first = int(np.nonzero(np.abs(values) > STEP_QUIET)[0][0])
+    last = int(np.nonzero(np.abs(values - 1) > STEP_QUIET)[0][-1])
+    start, end = float(wave.time[first - 1]), float(wave.time[last + 1])
+    span = f"signal 'step' moves from {start * 1e6:.4f} us to {end * 1e6:.4f} us"
+
+    for conversion in found:
+        if start < conversion.fall and end > conversion.rise:
+            raise PulseError(f"{wave.path}: {span}, inside on-phase {conversion.number}")
+    if start < measured.fall:
+        raise PulseError(
+            f"{wave.path}: {span}, before the last measured conversion {measured.number} ends at "
+            f"{measured.fall * 1e6:.4f} us")
+    if end > stepped.rise:
+        raise PulseError(
+            f"{wave.path}: {span}, after the stepped conversion {stepped.number} starts at "
+            f"{stepped.rise * 1e6:.4f} us")
+
+    # A node at v takes cstep*v of charge from the step. Reset holds it at a few microvolts and a ramp
+    # passes 1 mV within nanoseconds, so a node above that level is not in reset. 0.5 pF at 1 mV is
+    # 0.5 fC, against about 7 pC on a node at 0.9 of its trip point.
+    for name in ("sense_a", "sense_b"):
+        level = np.abs(wave.signal(name)[first - 1:last + 2])
+        if level.max() > SENSE_GROUND:
+            when = float(wave.time[first - 1 + int(np.argmax(level))])
             raise PulseError(
-                f"{wave.path}: signal '{name}' rises {(mine.rise - main.rise) * 1e9:.1f} ns from 'ex' in on-phase "
-                f"{main.number} (not on the same exc?)")
-    return own
+                f"{wave.path}: {span} while signal '{name}' is at {level.max() * 1e3:.4g} mV at "
+                f"{when * 1e6:.4f} us, more than {SENSE_GROUND * 1e3:g} mV from ground (node not in reset)")
+    return start, end
 
 
-def node_capacitance(wave, vdd, branch, reference, step, cstep):
-    """C_node of one branch from the reference instances at cnom and cnom + cstep.
+def stepped_times(wave, branch, measured, stepped):
+    """Times of one sense node from its ex rise to 0.9 of its trip voltage, before and after the step.
 
-    Both sense nodes are timed at one level, 0.9 of the reference's trip voltage, from their own ex
-    rise. That level lies before the comparator moves, so its kickback stays out of the timing.
+    The trip voltage is the node's value when its own comparator falls in the last measured
+    conversion. The level lies before either comparator moves, so their kickback stays out of it.
     """
-    pulse = require_pulse(wave, f"pwm_{branch}_ref", reference, vdd)
-    if pulse.clipped:
+    name = f"sense_{branch}"
+    pulse = measured[f"pulse_{branch}"]
+    conversion = measured["conversion"]
+    level = TRIP_SHARE * float(wave.value_at(name, pulse.fall))
+    before = rising_through(wave, name, level, conversion) - conversion.rise
+    after = rising_through(wave, name, level, stepped) - stepped.rise
+    if after <= before:
         raise PulseError(
-            f"{wave.path}: signal 'pwm_{branch}_ref' is clipped in measured conversion {reference.number}")
-    level = TRIP_SHARE * float(wave.value_at(f"sense_{branch}_ref", pulse.fall))
-    time_ref = rising_through(wave, f"sense_{branch}_ref", level, reference) - reference.rise
-    time_step = rising_through(wave, f"sense_{branch}_step", level, step) - step.rise
-    if time_step <= time_ref:
-        raise PulseError(
-            f"{wave.path}: signal 'sense_{branch}_step' reaches {level:.4f} V {(time_ref - time_step) * 1e9:.2f} ns "
-            f"before 'sense_{branch}_ref' in conversion {reference.number}, though its sensor is "
-            f"{cstep * 1e15:.4g} fF larger (columns swapped?)")
-    return cstep * time_ref / (time_step - time_ref), level
+            f"{wave.path}: signal '{name}' reaches {level:.4f} V {(before - after) * 1e9:.2f} ns sooner in "
+            f"conversion {stepped.number} than in conversion {conversion.number}, though its sensor stepped up")
+    return before, after, level
 
 
-def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, cstep=0.5e-12, measured=2, conversions=7, max_step=None,
+def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, cstep=0.5e-12, measured=2, conversions=6, max_step=None,
                 rule=True):
     if dc == 0:
         raise PulseError(f"{path}: sensitivity needs a nonzero --dc")
     if cstep <= 0:
         raise PulseError(f"{path}: --cstep must be positive, got {cstep!r}")
     check_measured(path, conversions, measured)
+    if measured == conversions:
+        raise PulseError(
+            f"{path}: --measured {measured} leaves no conversion after the sensor step in --conversions {conversions}")
     wave = read_waveform(path)
-    check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b", "ex_ref", "ex_step", "pwm_a_ref", "pwm_b_ref"),
-                 ("pwm_diff", "sense_a", "sense_b", "sense_a_ref", "sense_b_ref", "sense_a_step", "sense_b_step")
-                 + CODE_SIGNALS)
-    rows = measured_rows(wave, vdd, conversions, measured, "sensitivity", rule, max_step)
+    check_levels(wave, vdd, ("ex", "pwm_a", "pwm_b"), ("pwm_diff", "sense_a", "sense_b") + CODE_SIGNALS)
+    rows = measured_rows(wave, vdd, conversions, measured, "sensitivity", rule, max_step, after=1)
     found = find_conversions(wave, vdd)
-    references = reference_conversions(wave, vdd, found, "ref")
-    steps = reference_conversions(wave, vdd, found, "step")
     c_a = cnom + dc / 2
     c_b = cnom - dc / 2
 
+    # Stepped conversion, at the code that the last measured conversion set
+    stepped = found[-1]
+    last = rows[-1]
+    code = last["code_a"]
+    step_a = sample_code(wave, "ca", stepped.middle, vdd)
+    step_b = sample_code(wave, "cb", stepped.middle, vdd)
+    if step_a != code or step_b != code:
+        raise PulseError(
+            f"{path}: conversion {stepped.number} after the sensor step runs at code {step_a}/{step_b}, the measured "
+            f"conversions at {code}, so its ramps do not give C_node at the measured code")
+    start, end = step_span(wave, found, last["conversion"], stepped)
+
     deltas, means, skews, fits = [], [], [], []
-    nodes = {"a": [], "b": []}
     lines = []
     for row in rows:
         conversion = row["conversion"]
@@ -767,13 +800,6 @@ def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, cstep=0.5e-12, measured=
         means.append((pulse_a.width + pulse_b.width) / 2)
         skews.append(width - abs(pulse_a.fall - pulse_b.fall))
 
-        # Node capacitance of each branch, from the reference instances at the same code
-        index = conversion.number - 1
-        levels = {}
-        for branch in ("a", "b"):
-            node, levels[branch] = node_capacitance(wave, vdd, branch, references[index], steps[index], cstep)
-            nodes[branch].append(node)
-
         # In-run fit from the two ramps of the dC run, as a cross-check
         reference = TRIP_SHARE * float(wave.value_at("sense_b", pulse_b.fall))
         time_a = rising_through(wave, "sense_a", reference, conversion) - conversion.rise
@@ -789,12 +815,22 @@ def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, cstep=0.5e-12, measured=
         lines.append(
             f"conversion {conversion.number}: code {row['code_a']} tpw_a {pulse_a.width * 1e6:.4f} us "
             f"tpw_b {pulse_b.width * 1e6:.4f} us dt {sign * width * 1e9:.3f} ns "
-            f"c_node_a {nodes['a'][-1] * 1e15:.1f} fF at {levels['a']:.4f} V "
-            f"c_node_b {nodes['b'][-1] * 1e15:.1f} fF at {levels['b']:.4f} V "
             f"c_own_fit {fit * 1e15:.1f} fF at {reference:.4f} V")
 
-    node_a, node_b = np.mean(nodes["a"]), np.mean(nodes["b"])
-    node = (node_a + node_b) / 2
+    # Node capacitance of each branch at its own sensor, then at cnom
+    lines.append(f"sensor step of {cstep * 1e15:.4g} fF from {start * 1e6:.4f} us to {end * 1e6:.4f} us, "
+                 f"before conversion {stepped.number} at code {code}")
+    nodes, levels = {}, {}
+    for branch, sensor in (("a", c_a), ("b", c_b)):
+        before, after, level = stepped_times(wave, branch, last, stepped)
+        node = cstep * before / (after - before)
+        nodes[branch] = node - sensor + cnom
+        levels[branch] = level
+        lines.append(
+            f"branch {branch}: {before * 1e6:.5f} us then {after * 1e6:.5f} us to {level:.4f} V, "
+            f"c_node {node * 1e15:.1f} fF at {sensor * 1e12:.4g} pF")
+
+    node = (nodes["a"] + nodes["b"]) / 2
     own = node - cnom - cpar
     delta, mean = np.mean(deltas), np.mean(means)
     gain_error = 100 * ((delta / mean) / (dc / node) - 1)
@@ -802,11 +838,11 @@ def sensitivity(path, vdd, dc, cnom=10e-12, cpar=2e-12, cstep=0.5e-12, measured=
         "gain_error_pct": float(gain_error),
         "diff_skew_ns": float(np.mean(skews) * 1e9),
         "c_own_ff": float(own * 1e15),
-        "c_node_a_ff": float(node_a * 1e15),
-        "c_node_b_ff": float(node_b * 1e15),
+        "c_node_a_ff": float(nodes["a"] * 1e15),
+        "c_node_b_ff": float(nodes["b"] * 1e15),
         "c_own_fit_ff": float(np.mean(fits) * 1e15),
     }
-    return Result(figures, lines, {"rows": rows})
+    return Result(figures, lines, {"rows": rows, "step": (start, end), "levels": levels})
 
 
 # Supply power
@@ -991,7 +1027,7 @@ def parse_arguments(argv):
     command.add_argument("--cpar", type=spice_value, default=2e-12)
     command.add_argument("--cstep", type=spice_value, default=0.5e-12)
     command.add_argument("--measured", type=int, default=2)
-    command.add_argument("--conversions", type=int, default=7)
+    command.add_argument("--conversions", type=int, default=6)
     command.add_argument("--max-step", type=spice_value, required=True)
 
     command = kinds.add_parser("power")

@@ -187,3 +187,37 @@ def test_coefficient_table_with_a_figure_missing_fails(tmp_path):
     typ = write_log(tmp_path / "typ.log", ["tpw_ns = 3985.5", "supply_coeff_pct_per_v = 39.737"])
     with pytest.raises(datasheet.DatasheetError, match="temp_coeff_ppm_per_k"):
         datasheet.coefficient_table({"typ": typ})
+
+
+# Table of the leakage that slows the lock
+
+def test_leakage_table_by_sensor_and_corner(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["leak_3conv_2p_mohm = 79.6045", "leak_3conv_10p_mohm = 0.789201",
+                                           "leak_3conv_50p_mohm = 0.32406", "noise_ff = 1.6"])
+    fast = write_log(tmp_path / "fast.log", ["leak_3conv_50p_mohm = 0.2", "leak_3conv_10p_mohm = 1.25",
+                                            "leak_3conv_2p_mohm = 6.125"])
+    table = datasheet.leakage_table({"fast": fast, "typ": typ}).splitlines()
+    assert table[0] == "| Sensor | typ, MΩ | fast, MΩ |"
+    assert table[2] == "| 2 pF | 79.6 | 6.12 |"
+    assert table[3] == "| 10 pF | 0.789 | 1.25 |"
+    assert table[4] == "| 50 pF | 0.324 | 0.2 |"
+
+
+def test_leakage_table_with_a_figure_missing_fails(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["leak_3conv_2p_mohm = 79.6", "leak_3conv_50p_mohm = 0.324"])
+    with pytest.raises(datasheet.DatasheetError, match="no leak_3conv_10p_mohm"):
+        datasheet.leakage_table({"typ": typ})
+
+
+def test_leakage_table_with_a_garbled_figure_fails(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["leak_3conv_2p_mohm = 79,6", "leak_3conv_10p_mohm = 0.789",
+                                           "leak_3conv_50p_mohm = 0.324"])
+    with pytest.raises(datasheet.DatasheetError, match="no leak_3conv_2p_mohm"):
+        datasheet.leakage_table({"typ": typ})
+
+
+def test_leakage_table_refuses_a_resistance_of_zero(tmp_path):
+    typ = write_log(tmp_path / "typ.log", ["leak_3conv_2p_mohm = 0", "leak_3conv_10p_mohm = 0.789",
+                                           "leak_3conv_50p_mohm = 0.324"])
+    with pytest.raises(datasheet.DatasheetError, match="not a positive resistance"):
+        datasheet.leakage_table({"typ": typ})

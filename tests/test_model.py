@@ -1,6 +1,7 @@
 """Known-answer tests for the behavioural model, its update rule and its readers."""
 
 import dataclasses
+import json
 import math
 import os
 import pathlib
@@ -296,16 +297,25 @@ def test_characterisation_logs_give_the_parameters(tmp_path):
     folder = characterisation_folder(tmp_path, "model_blocks_typ.txt", "model_ramp_typ.txt")
     params = model.read_characterisation(folder)
     assert params.trip_frac == pytest.approx(0.649458)
-    assert params.own_cap_f == pytest.approx(132.44e-15)
-    assert params.unit_ohm == pytest.approx(23.0e3, rel=1e-4)
+    assert params.own_cap_f == pytest.approx(138.961e-15, rel=1e-5)
+    assert params.unit_ohm == pytest.approx(23.0e3, rel=1e-3)
     assert params.switch_on_ohm == pytest.approx(628.3, rel=1e-4)
-    # the typical corner's bench printed these for the delay fit and tpw_model_ns = 3972.81 at code 13
-    assert params.delay_s == pytest.approx(-11.1686e-9, rel=1e-4)
-    assert params.delay_slope_s == pytest.approx(23.5645e-9, rel=1e-4)
-    assert params.delay_power == pytest.approx(0.17)
-    assert model.pulse_s(params, 13, 10e-12) == pytest.approx(3972.81e-9, rel=1e-5)
+    # the closed switch at 0 V, at the trip and at the supply, as the blocks deck swept it
+    assert model.switch_ohm(params, 0.0) == pytest.approx(179.526, rel=1e-5)
+    assert model.switch_ohm(params, 0.77935) == pytest.approx(820.43, rel=1e-4)
+    assert model.switch_ohm(params, 1.2) == pytest.approx(386.626, rel=1e-5)
+    assert params.wire_cap_f == pytest.approx((10e-15, 8e-15, 8e-15, 8e-15, 8e-15, 8e-15))
+    assert params.ex_wire_f == pytest.approx(30e-15)
+    assert params.own_levels_v[-1] == pytest.approx(0.77935)
+    # the typical corner's bench printed these for the delay fit, tpw_model_ns = 4059.18 at code 13
+    # and c_own_code13_ff = 758.777
+    assert params.delay_s == pytest.approx(-4.73822e-9, rel=1e-4)
+    assert params.delay_slope_s == pytest.approx(16.8719e-9, rel=1e-4)
+    assert params.delay_power == pytest.approx(0.22)
+    assert model.pulse_s(params, 13, 10e-12) == pytest.approx(4059.18e-9, rel=1e-5)
+    assert model.own_f(params, 13) == pytest.approx(758.777e-15, rel=1e-5)
     lines = model.delay_lines(folder, params)
-    assert lines[-1] == "delay_lock_residual_ns = 0.486151"
+    assert lines[-1] == "delay_lock_residual_ns = 1.03413"
 
 
 def test_missing_delay_log_raises(tmp_path):
@@ -439,7 +449,7 @@ def test_ramp_check_reads_the_deck_code(tmp_path):
     params = model.read_characterisation(folder)
     code, deck, predicted = model.ramp_check(folder, params)
     assert code == 13
-    assert deck == pytest.approx(3.94927e-6)
+    assert deck == pytest.approx(4.03422e-6)
     assert predicted == pytest.approx(deck, rel=2e-3)
 
 
@@ -458,8 +468,8 @@ def test_trajectories_beside_lock_runs(tmp_path):
     folder, lock = typ_model_and_lock_run(tmp_path, "lock/typ_csense_2p_diff_0.0")
     lines = model.trajectories([folder], tmp_path / "lock")
     assert lines[0].startswith("== typ: model from")
-    assert lines[1] == ("   2p model      : codes 1 29 37 39 39 39 39 39 39 39 "
-                        "fill 2.8 62.4 76.6 80.9 80.9 80.9 80.9 80.9 80.9 80.9 % settle 3")
+    assert lines[1] == ("   2p model      : codes 1 25 36 38 38 38 38 38 38 38 "
+                        "fill 3.0 55.9 75.7 80.5 80.5 80.5 80.5 80.5 80.5 80.5 % settle 3")
     assert lines[2].startswith("   2p transistors: codes 1 31 37 39 38 38 38 38 38 38 fill 2.7 67.1")
     assert lines[2].endswith(f"% settle 4 ({lock})")
     assert lines[4] == f" 3.3p transistors: no run in {tmp_path / 'lock'}"
@@ -470,3 +480,239 @@ def test_trajectories_take_the_first_folder_that_has_the_run(tmp_path):
     folder, later = typ_model_and_lock_run(tmp_path, "later/typ_csense_2p_diff_0")
     lines = model.trajectories([folder], [tmp_path / "empty", tmp_path / "later"])
     assert lines[2].endswith(f"% settle 4 ({later})")
+
+
+# Ramp over its levels
+
+def levels_params(switch_ohm=None, closed0_f=None, **changes):
+    """ideal() with level tables at 0, 0.6 and 1.2 V: the switch and the closed capacitance at node 0."""
+    levels = (0.0, 0.6, 1.2)
+    closed = [(0.0,) * 3] * 6
+    if closed0_f is not None:
+        closed[0] = closed0_f
+    return ideal(levels_v=levels, switch_levels_ohm=switch_ohm or (1e-3,) * 3,
+                 open_levels_f=((0.0,) * 3,) * 6, closed_levels_f=tuple(closed), **changes)
+
+
+def integral(function, top, steps=20000):
+    """Midpoint rule from 0 to top, independent of the model's own quadrature."""
+    width = top / steps
+    return sum(function((step + 0.5) * width) for step in range(steps)) * width
+
+
+def test_flat_tables_give_the_single_figures():
+    flat = levels_params(switch_ohm=(1e3,) * 3)
+    single = ideal(switch_on_ohm=1e3)
+    for code in (1, 13, 31, 62):
+        assert model.pulse_s(flat, code, 10e-12) == pytest.approx(model.pulse_s(single, code, 10e-12), rel=1e-9)
+
+
+def test_switch_resistance_is_taken_at_the_ramp_level():
+    # code 31 closes only switch 0, beside the sense node, so its taps sit at the sense level; its
+    # resistance rises from 1 to 5 kOhm over the supply
+    params = levels_params(switch_ohm=(1e3, 3e3, 5e3))
+    rest = 31 * UNIT
+    vex, trip = 1.2, 0.65 * 1.2
+
+    def rate(level):
+        switch = model.parallel(32 * UNIT, 1e3 + 4e3 * level / 1.2)
+        return (rest + switch) * 12e-12 / (vex - level)
+
+    expected = integral(rate, trip)
+    found = model.ramp_s(params, 31, 10e-12)
+    assert found == pytest.approx(expected, rel=1e-5)
+    # 3 kOhm at mid-rail all the way would be 0.07 % off, far outside that tolerance
+    mid = (rest + model.parallel(32 * UNIT, 3e3)) * 12e-12 * math.log(1 / 0.35)
+    assert abs(found / mid - 1) > 5e-4
+
+
+def test_closed_switch_capacitance_is_taken_at_the_ramp_level():
+    # 0 fF at 0 V rising to 400 fF at the supply on the sense node while switch 0 is closed
+    params = levels_params(closed0_f=(0.0, 200e-15, 400e-15))
+    total = 31 * UNIT + model.parallel(32 * UNIT, 1e-3)
+    trip, log = 0.65 * 1.2, math.log(1 / 0.35)
+    slope = 400e-15 / 1.2
+    expected = total * (12e-12 * log + slope * (1.2 * log - trip))
+    assert model.ramp_s(params, 31, 10e-12) == pytest.approx(expected, rel=1e-9)
+    # with switch 0 open the table does not count
+    assert model.ramp_s(params, 63, 10e-12) == pytest.approx(63 * UNIT * 12e-12 * log, rel=1e-9)
+
+
+def test_own_charge_near_the_trip_counts_more_than_near_0_v():
+    # the same 100 fC into the own node either in the first 10 mV or in the last 10 mV below the trip
+    trip = 0.65 * 1.2
+    early = ideal(own_levels_v=(0.0, 0.01, trip), own_charge_c=(0.0, 100e-15, 100e-15))
+    late = ideal(own_levels_v=(0.0, trip - 0.01, trip), own_charge_c=(0.0, 0.0, 100e-15))
+    bare = model.ramp_s(ideal(), 13, 10e-12)
+    resistance = 13 * UNIT
+    assert model.ramp_s(early, 13, 10e-12) - bare == pytest.approx(100e-15 * resistance / (1.2 - 0.005), rel=1e-9)
+    assert model.ramp_s(late, 13, 10e-12) - bare == pytest.approx(
+        100e-15 * resistance / (1.2 - trip + 0.005), rel=1e-9)
+
+
+def test_own_charge_table_of_one_capacitance_gives_the_single_figure():
+    trip = 0.65 * 1.2
+    levels = tuple(trip * step / 24 for step in range(25))
+    table = ideal(own_levels_v=levels, own_charge_c=tuple(0.5e-12 * level for level in levels))
+    single = ideal(own_cap_f=0.5e-12)
+    assert model.ramp_s(table, 20, 10e-12) == pytest.approx(model.ramp_s(single, 20, 10e-12), rel=2e-4)
+
+
+def test_wires_add_to_their_nodes():
+    log = math.log(1 / 0.35)
+    params = ideal(wire_cap_f=(10e-15, 0, 0, 0, 0, 63e-15))
+    # 10 fF on the sense node counts whole, 63 fF one unit from ex as 1 fF
+    assert model.ramp_s(params, 63, 10e-12) == pytest.approx(63 * UNIT * 12.011e-12 * log, rel=1e-9)
+
+
+def test_own_capacitance_as_the_sensitivity_bench_reads_it():
+    # with both sensors stepping, the buffer's share of the other branch drops out of C_node
+    params = ideal(own_cap_f=0.5e-12, buffer_out_ohm=500.0)
+    assert model.own_f(params, 20) == pytest.approx(0.5e-12, rel=1e-9)
+    # with the other branch held, C_node carries the buffer's share of it too
+    node = model.node_f(params, 20, 10e-12, c_other=10e-12, level=0.5)
+    total = 20 * UNIT + 500.0
+    assert node == pytest.approx(12.5e-12 * (1 + 500.0 / total), rel=1e-9)
+
+
+# Sensor leakage
+
+def test_no_leakage_gives_the_old_ramp():
+    params = typical()
+    for code in (1, 13, 40):
+        plain = model.pulse_s(params, code, 2e-12)
+        assert model.pulse_s(params, code, 2e-12, leak_ohm=math.inf) == plain
+        assert model.pulse_s(params, code, 2e-12, leak_ohm=1e15) == pytest.approx(plain, rel=1e-7)
+
+
+def test_leak_that_halves_the_final_voltage_gives_the_closed_form():
+    # R_leak = R: the node heads for VDD/2 with tau = R/2 * C, and trips at 0.3 VDD
+    params = ideal(trip_frac=0.3)
+    resistance = 13 * UNIT
+    expected = resistance / 2 * 12e-12 * math.log(0.6 / (0.6 - 0.36))
+    assert model.pulse_s(params, 13, 10e-12, leak_ohm=resistance) == pytest.approx(expected, rel=1e-12)
+    # the same without the leak is shorter: 299 kOhm * 12 pF * ln(1/0.7)
+    assert model.pulse_s(params, 13, 10e-12) == pytest.approx(resistance * 12e-12 * math.log(1 / 0.7), rel=1e-12)
+
+
+def test_leak_slows_the_slope_at_the_trip():
+    params = ideal(trip_frac=0.3, delay_slope_s=10e-9, delay_power=1.0)
+    resistance = 13 * UNIT
+    tau = resistance * 12e-12
+    slope = (1.2 - 0.36 - 0.36) / tau
+    ramp = resistance / 2 * 12e-12 * math.log(0.6 / (0.6 - 0.36))
+    expected = ramp + 10e-9 * 1e6 / slope
+    assert model.pulse_s(params, 13, 10e-12, leak_ohm=resistance) == pytest.approx(expected, rel=1e-12)
+
+
+def test_leak_that_keeps_the_node_below_the_trip_clips():
+    # R_leak = R/2 holds the node at VDD/3, below the trip at 0.65 VDD
+    params = ideal()
+    assert model.pulse_s(params, 13, 10e-12, leak_ohm=13 * UNIT / 2) == math.inf
+    assert model.count(params, 13, 10e-12, leak_ohm=13 * UNIT / 2) == (500, True)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e6, float("nan"), "5e6", True])
+def test_bad_leakage_raises(bad):
+    with pytest.raises(model.ModelError, match="leakage"):
+        model.pulse_s(ideal(), 13, 10e-12, leak_ohm=bad)
+
+
+def test_leak_threshold_is_the_largest_slow_resistance():
+    params = typical()
+    threshold = model.leak_threshold_ohm(params, 10e-12)
+    assert model.slow_lock(params, 10e-12, threshold)
+    assert not model.slow_lock(params, 10e-12, threshold * (1 + 2 * model.LEAK_TOLERANCE))
+    assert not model.slow_lock(params, 10e-12, model.LEAK_TOP_OHM)
+    # a leak of about a tenth of the ladder's 300 kOhm at the lock code bends the ramp that far
+    assert 0.2e6 < threshold < 3e6
+
+
+def test_leak_threshold_refuses_a_sensor_that_is_slow_without_leakage():
+    # with the ladder at a tenth of its value 2 pF never locks
+    params = dataclasses.replace(typical(), segment_ohm=tuple(units * 2.3e3 for units in UNITS))
+    with pytest.raises(model.ModelError, match="without leakage"):
+        model.leak_threshold_ohm(params, 2e-12)
+
+
+# Level tables of the parameters
+
+@pytest.mark.parametrize("changes, message", [
+    ({"levels_v": (0.0,), "switch_levels_ohm": (1.0,)}, "one level"),
+    ({"levels_v": (0.0, 0.6, 0.6)}, "does not rise"),
+    ({"switch_levels_ohm": (1e3, 1e3)}, "one per level"),
+    ({"switch_levels_ohm": (1e3, 0.0, 1e3)}, "must be positive"),
+    ({"closed_levels_f": ((0.0,) * 3,) * 5}, "needs 6 rows"),
+    ({"open_levels_f": ((0.0, float("nan"), 0.0),) * 6}, "not finite"),
+    ({"own_levels_v": (0.0, 0.5), "own_charge_c": (0.0,)}, "one per level"),
+    ({"wire_cap_f": (1e-15,) * 5}, "needs 6 values"),
+])
+def test_level_tables_refuse_bad_rows(changes, message):
+    with pytest.raises(model.ModelError, match=message):
+        dataclasses.replace(levels_params(switch_ohm=(1e3, 1e3, 1e3)), **changes)
+
+
+def test_parameters_survive_the_logic_bench_json(tmp_path):
+    folder = characterisation_folder(tmp_path, "model_blocks_typ.txt", "model_ramp_typ.txt")
+    params = model.read_characterisation(folder)
+    again = model.Parameters(**json.loads(json.dumps(dataclasses.asdict(params))))
+    assert again == params
+    assert model.pulse_s(again, 1, 2e-12) == model.pulse_s(params, 1, 2e-12)
+
+
+# Damaged level figures and wire loads
+
+def damaged_copy(tmp_path, case, name, drop=None, replace=None):
+    text = (CASES / case).read_text()
+    lines = []
+    for line in text.splitlines():
+        if drop and line.startswith(drop):
+            continue
+        if replace and line.startswith(replace[0]):
+            line = replace[1]
+        lines.append(line)
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("log, drop, replace, message", [
+    ("model_blocks.log", "figure switch_on_ohm_7 ", None, "figures missing: switch_on_ohm_7"),
+    ("model_blocks.log", "figure closed2_f_20 ", None, "figures missing: closed2_f_20"),
+    ("model_blocks.log", None, ("figure open1_f_3 ", "figure open1_f_3 = 4.2E-14fF"), "open1_f_3' is not a number"),
+    ("model_ramp.log", "figure own_charge9_c ", None, "figures missing: own_charge9_c"),
+    ("model_ramp.log", "figure wire_ta3_f ", None, "figures missing: wire_ta3_f"),
+    ("model_ramp.log", None, ("figure own_trip_charge_c ", "figure own_trip_charge_c = inf"), "not finite"),
+])
+def test_damaged_level_figures_raise(tmp_path, log, drop, replace, message):
+    folder = characterisation_folder(tmp_path, "model_blocks_typ.txt", "model_ramp_typ.txt")
+    case = "model_blocks_typ.txt" if log == "model_blocks.log" else "model_ramp_typ.txt"
+    damaged_copy(folder, case, log, drop, replace)
+    with pytest.raises(model.ModelError, match=message):
+        model.read_characterisation(folder)
+
+
+def test_wire_loads_of_the_analog_top():
+    loads = model.wire_loads()
+    assert loads["sense_a"] == pytest.approx(10e-15)
+    assert loads["tb5"] == pytest.approx(8e-15)
+    assert loads["ex"] == pytest.approx(30e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Cw_ex ex vss 30f\nCw_sense_a sense_a vss 10f\n", "no wire capacitor on ta1"),
+    ("Cw_ta1 ta1 vss 8ff\n", "not a SPICE number"),
+    ("Cw_ta1 ta1 vss 8f\nCw_ta1_again ta1 vss 8f\n", "two wire capacitors"),
+])
+def test_damaged_wire_loads_raise(tmp_path, text, message):
+    path = tmp_path / "slitau_afe.spice"
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match=message):
+        model.wire_loads(path)
+
+
+def test_spice_numbers():
+    assert model.spice_number("8f", "x") == pytest.approx(8e-15)
+    assert model.spice_number("1.5p", "x") == pytest.approx(1.5e-12)
+    assert model.spice_number("2Meg", "x") == pytest.approx(2e6)
+    assert model.spice_number("3e-15", "x") == pytest.approx(3e-15)

@@ -974,20 +974,24 @@ XOR_DELAY = 1 * NS
 C_OWN = 150e-15
 CNOM, CPAR, CSTEP = 10e-12, 2e-12, 0.5e-12
 TRIP = math.log(1 / (1 - ALPHA))
-
-# Reference instances: sensor on both branches and the delay of their own ex against the main one
-REFERENCES = {"ref": (CNOM, 0.7 * NS), "step": (CNOM + CSTEP, -0.4 * NS)}
+NODE = CNOM + CPAR + C_OWN
 
 
-def ramp_pair(dc, count=3, end=None, extra_a=0.0, ladder_a=1.0, kick=None):
-    """RC ramps charged from ex with an own node capacitance, the pulses they give, and the two
-    reference instances on the same code.
+def ramp_pair(dc, count=3, end=None, extra_a=0.0, ladder_a=1.0, ladder=1.0, kick=None, step=CSTEP,
+              step_at=None, step_to=1.0, held=None, codes=None, after=None):
+    """RC ramps charged from ex with an own node capacitance, and the pulses they give.
 
-    extra_a is capacitance added to sense_a and ladder_a a factor on branch A's ladder, both in
-    every instance, as a circuit asymmetry would be. kick = (column, volts) adds a step to that
-    sense node when branch B of its instance trips.
+    Both sensors grow by step before the last conversion, while the step node runs from 0 to step_to
+    in 100 ns from step_at (by default in the middle of that off-phase). extra_a is capacitance added
+    to sense_a and ladder_a a factor on branch A's ladder, as a circuit asymmetry would be, and ladder
+    a factor on both. kick = (column, volts) adds a step to that sense node when branch B trips, and
+    held = (column, volts) leaves it at volts through the off-phase before the last conversion.
+    codes are those of the conversions (13 by default) and after the one that follows the last.
     """
     end = ex_rise(count) + T_ON + 4 * US if end is None else end
+    step_at = ex_fall(count - 1) + 2.45 * US if step_at is None else step_at
+    codes = [13] * count if codes is None else codes
+    after = codes[-1] if after is None else after
     wave = Synthetic(end)
     rises = np.array([ex_rise(number) for number in range(1, count + 1)])
     fine = np.concatenate([np.arange(rise - 2 * NS, rise + T_ON + 2 * NS, 2 * NS) for rise in rises])
@@ -995,84 +999,119 @@ def ramp_pair(dc, count=3, end=None, extra_a=0.0, ladder_a=1.0, kick=None):
 
     def tau(branch, sensor):
         if branch == "a":
-            return LADDER * ladder_a * (sensor + extra_a + CPAR + C_OWN)
-        return LADDER * (sensor + CPAR + C_OWN)
+            return LADDER * ladder * ladder_a * (sensor + extra_a + CPAR + C_OWN)
+        return LADDER * ladder * (sensor + CPAR + C_OWN)
 
-    def sense(tau_value, starts, kicks, step):
+    sensors = {"a": CNOM + dc / 2, "b": CNOM - dc / 2}
+    taus = {branch: np.array([tau(branch, sensor)] * (count - 1) + [tau(branch, sensor + step)])
+            for branch, sensor in sensors.items()}
+    falls = {branch: rises + taus[branch] * TRIP + DELAY for branch in taus}
+    kicks = falls["b"] - DELAY
+    quiet = (ex_fall(count - 1), ex_rise(count))
+
+    def sense(branch):
+        name = f"sense_{branch}"
+        bump = kick[1] if kick and kick[0] == name else 0.0
+        level = held[1] if held and held[0] == name else 0.0
+
         def evaluate(grid):
             values = np.zeros_like(grid)
-            for start, kicked in zip(starts, kicks):
+            values[(grid > quiet[0]) & (grid < quiet[1])] = level
+            for start, tau_value, kicked in zip(rises, taus[branch], kicks):
                 inside = (grid >= start) & (grid <= start + T_ON)
                 values[inside] = VDD * (1 - np.exp(-(grid[inside] - start) / tau_value))
-                values[inside & (grid >= kicked)] += step
+                values[inside & (grid >= kicked)] += bump
             return values
         return evaluate
 
-    instances = {"": (CNOM + dc / 2, CNOM - dc / 2, 0.0)}
-    instances.update({f"_{name}": (sensor, sensor, shift) for name, (sensor, shift) in REFERENCES.items()})
-    falls = {}
-    for suffix, (sensor_a, sensor_b, shift) in instances.items():
-        starts = rises + shift
-        wave.logic(f"ex{suffix}", [edge for start in starts for edge in ((start, 1), (start + T_ON, 0))])
-        taus = {"a": tau("a", sensor_a), "b": tau("b", sensor_b)}
-        for branch in ("a", "b"):
-            falls[branch + suffix] = starts + taus[branch] * TRIP + DELAY
-        for branch in ("a", "b"):
-            name = f"sense_{branch}{suffix}"
-            step = kick[1] if kick and kick[0] == name else 0.0
-            wave.function(name, sense(taus[branch], starts, falls["b" + suffix] - DELAY, step))
-        if suffix != "_step":
-            for branch in ("a", "b"):
-                wave.logic(f"pwm_{branch}{suffix}", [edge for start, fall in zip(starts, falls[branch + suffix])
-                                                     for edge in ((start, 1), (fall, 0))])
-
+    wave.logic("ex", [edge for start in rises for edge in ((start, 1), (start + T_ON, 0))])
+    for branch in ("a", "b"):
+        wave.function(f"sense_{branch}", sense(branch))
+        wave.logic(f"pwm_{branch}", [edge for start, fall in zip(rises, falls[branch])
+                                     for edge in ((start, 1), (fall, 0))])
     diff_edges = []
     for fall_a, fall_b in zip(falls["a"], falls["b"]):
         first, second = sorted((fall_a, fall_b))
         diff_edges += [(first + XOR_DELAY, 1), (second + XOR_DELAY + SKEW, 0)]
     wave.logic("pwm_diff", diff_edges)
+    wave.points("step", [0.0, step_at, step_at + 100 * NS, end], [0.0, 0.0, step_to, step_to])
+
+    sequence = list(codes) + [after]
     for prefix in ("ca", "cb"):
         for bit in range(6):
-            wave.logic(f"{prefix}{bit}", [], initial=(13 >> bit) & 1)
+            edges = [(ex_fall(number) + 250 * NS, (sequence[number] >> bit) & 1) for number in range(1, count + 1)]
+            wave.logic(f"{prefix}{bit}", edges, initial=(sequence[0] >> bit) & 1)
 
     # The XOR skew widens pwm_diff, so it shows up in the gain as well.
-    width_a = tau("a", CNOM + dc / 2) * TRIP + DELAY
-    width_b = tau("b", CNOM - dc / 2) * TRIP + DELAY
+    width_a = tau("a", sensors["a"]) * TRIP + DELAY
+    width_b = tau("b", sensors["b"]) * TRIP + DELAY
     delta = math.copysign(abs(width_a - width_b) + SKEW, width_a - width_b)
-    node = CNOM + CPAR + C_OWN + extra_a / 2
+    node = NODE + extra_a / 2
     expected_gain = 100 * ((delta / ((width_a + width_b) / 2)) / (dc / node) - 1)
     return wave, expected_gain
 
 
-@pytest.mark.parametrize("dc", [500e-15, -500e-15, 250e-15])
+@pytest.mark.parametrize("dc", [500e-15, -500e-15, 250e-15, -250e-15])
 def test_sensitivity_ramp_pair(tmp_path, dc):
     wave, expected_gain = ramp_pair(dc)
     path = wave.write(tmp_path / "ramps.txt")
-    figures = pulses.sensitivity(path, VDD, dc, CNOM, CPAR, conversions=3).figures
-    assert figures["c_own_ff"] == pytest.approx(C_OWN * 1e15, abs=2)
+    result = pulses.sensitivity(path, VDD, dc, CNOM, CPAR, CSTEP, conversions=3)
+    figures = result.figures
+
+    # Both nodes are timed at 0.9 of the trip point, which the pulse passes 10 ns before it ends.
+    for branch in ("a", "b"):
+        assert result.details["levels"][branch] == pytest.approx(0.9 * ALPHA * VDD, abs=2e-3)
+    assert result.details["step"] == pytest.approx((22.45 * US, 22.55 * US), abs=1 * NS)
+
+    # C_node of each branch at 10 pF, exactly that of the ramps: dc/2 taken off with its sign
+    assert figures["c_node_a_ff"] == pytest.approx(NODE * 1e15, abs=0.5)
+    assert figures["c_node_b_ff"] == pytest.approx(NODE * 1e15, abs=0.5)
+    assert figures["c_own_ff"] == pytest.approx(C_OWN * 1e15, abs=0.5)
+    assert figures["c_own_fit_ff"] == pytest.approx(C_OWN * 1e15, abs=2)
     assert figures["gain_error_pct"] == pytest.approx(expected_gain, abs=0.02)
     assert figures["diff_skew_ns"] == pytest.approx(SKEW / NS, abs=1e-3)
 
 
+@pytest.mark.parametrize("cstep, factor", [(0.25e-12, 0.5), (1e-12, 2.0)])
+def test_sensitivity_node_scales_with_the_step(tmp_path, cstep, factor):
+    # The same ramps read with a step of half or twice their own give half or twice C_node.
+    wave, _ = ramp_pair(250e-15)
+    path = wave.write(tmp_path / "ramps.txt")
+    figures = pulses.sensitivity(path, VDD, 250e-15, CNOM, CPAR, cstep, conversions=3).figures
+    assert figures["c_node_a_ff"] == pytest.approx((factor * (NODE + 125e-15) - 125e-15) * 1e15, abs=1)
+    assert figures["c_node_b_ff"] == pytest.approx((factor * (NODE - 125e-15) + 125e-15) * 1e15, abs=1)
+
+
 def test_sensitivity_bench_run(tmp_path, capsys):
-    wave, expected_gain = ramp_pair(-500e-15, count=7)
+    wave, expected_gain = ramp_pair(-500e-15, count=6)
     path = wave.write(tmp_path / "ramps.txt")
     assert pulses.main(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", "--dc=-500f",
-                        "--conversions", "7"]) == 0
-    figures = figure_lines(capsys.readouterr().out)
+                        "--conversions", "6", "--measured", "2", "--cstep", "0.5p"]) == 0
+    output = capsys.readouterr().out
+    figures = figure_lines(output)
     assert [line.split(" =")[0] for line in figures] == [
         "gain_error_pct", "diff_skew_ns", "c_own_ff", "c_node_a_ff", "c_node_b_ff", "c_own_fit_ff"]
     assert float(figures[0].split("=")[1]) == pytest.approx(expected_gain, abs=0.02)
+    assert "conversion 4: code 13" in output and "conversion 5: code 13" in output
+    assert "conversion 3:" not in output
+    assert "before conversion 6 at code 13" in output
 
 
 def test_sensitivity_run_ended_early_fails(tmp_path, capsys):
-    wave, _ = ramp_pair(500e-15, count=7, end=ex_rise(7) + 2 * US)
+    wave, _ = ramp_pair(500e-15, count=6, end=ex_rise(6) + 2 * US)
     path = wave.write(tmp_path / "early.txt")
-    message = r"early\.txt: signal 'ex' has 6 complete on-phases, sensitivity expects exactly 7 \(run ended early\?\)"
+    message = r"early\.txt: signal 'ex' has 5 complete on-phases, sensitivity expects exactly 6 \(run ended early\?\)"
     with pytest.raises(pulses.PulseError, match=message):
-        pulses.sensitivity(path, VDD, 500e-15, CNOM, CPAR, conversions=7)
-    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", "--dc", "500f", "--conversions", "7"],
+        pulses.sensitivity(path, VDD, 500e-15, CNOM, CPAR, conversions=6)
+    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", "--dc", "500f", "--conversions", "6"],
               message, capsys)
+
+
+def test_sensitivity_needs_a_conversion_after_the_measured_ones(tmp_path):
+    wave, _ = ramp_pair(500e-15)
+    path = wave.write(tmp_path / "ramps.txt")
+    with pytest.raises(pulses.PulseError, match=r"--measured 3 leaves no conversion after the sensor step"):
+        pulses.sensitivity(path, VDD, 500e-15, measured=3, conversions=3)
 
 
 def test_sensitivity_millivolt_sense_fails(tmp_path):
@@ -1103,10 +1142,10 @@ def fit_gain(figures, expected_gain, dc):
     return 100 * (ratio / (dc / (CNOM + CPAR + figures["c_own_fit_ff"] * 1e-15)) - 1)
 
 
-@pytest.mark.parametrize("dc, sign", [(250e-15, 1), (-250e-15, -1)])
+@pytest.mark.parametrize("dc, sign", [(250e-15, 1), (-250e-15, -1), (500e-15, 1), (-500e-15, -1)])
 @pytest.mark.parametrize("extra_a, ladder_a, size, node_a", [
-    (10e-15, 1.0, 4.0, CNOM + CPAR + C_OWN + 10e-15),
-    (0.0, 1.001, 4.85, CNOM + CPAR + C_OWN),
+    (10e-15, 1.0, 4.0, NODE + 10e-15),
+    (0.0, 1.001, 4.85, NODE),
 ])
 def test_sensitivity_asymmetric_pair(tmp_path, dc, sign, extra_a, ladder_a, size, node_a):
     wave, expected_gain = ramp_pair(dc, extra_a=extra_a, ladder_a=ladder_a)
@@ -1114,10 +1153,10 @@ def test_sensitivity_asymmetric_pair(tmp_path, dc, sign, extra_a, ladder_a, size
     figures = pulses.sensitivity(path, VDD, dc, CNOM, CPAR, conversions=3).figures
 
     # Either asymmetry is about 12 fF against 250 fF, plus the XOR skew of 0.3 ns in 78 ns.
-    assert expected_gain == pytest.approx(sign * size, abs=0.5)
+    assert expected_gain == pytest.approx(sign * size * 250e-15 / abs(dc), abs=0.5)
     assert figures["gain_error_pct"] == pytest.approx(expected_gain, abs=0.02)
     assert figures["c_node_a_ff"] == pytest.approx(node_a * 1e15, abs=0.5)
-    assert figures["c_node_b_ff"] == pytest.approx((CNOM + CPAR + C_OWN) * 1e15, abs=0.5)
+    assert figures["c_node_b_ff"] == pytest.approx(NODE * 1e15, abs=0.5)
     assert figures["c_own_ff"] == pytest.approx((C_OWN + extra_a / 2) * 1e15, abs=0.5)
 
     # The fit from the dC run's own ramps hides it.
@@ -1125,11 +1164,10 @@ def test_sensitivity_asymmetric_pair(tmp_path, dc, sign, extra_a, ladder_a, size
 
 
 @pytest.mark.parametrize("column, step", [
-    ("sense_a", 0.04), ("sense_b", -0.04), ("sense_a_ref", 0.04), ("sense_b_ref", -0.04),
-    ("sense_a_step", -0.04), ("sense_b_step", 0.04),
+    ("sense_a", 0.04), ("sense_a", -0.04), ("sense_b", 0.04), ("sense_b", -0.04),
 ])
 def test_sensitivity_kickback_after_level(tmp_path, column, step):
-    # The step comes when branch B of that instance trips, after both nodes passed 0.9 of the trip.
+    # The step comes when branch B trips, after both nodes passed 0.9 of the trip.
     clean, _ = ramp_pair(250e-15)
     kicked, _ = ramp_pair(250e-15, kick=(column, step))
     expected = pulses.sensitivity(clean.write(tmp_path / "clean.txt"), VDD, 250e-15, conversions=3).figures
@@ -1151,8 +1189,91 @@ def test_sensitivity_kickback_sits_between_levels(tmp_path):
         assert 0.9 * trip < signals.value_at("sense_a", kick) < trip
 
 
-@pytest.mark.parametrize("column", ["sense_b_step", "ex_ref", "pwm_a_ref", "sense_a_ref", "ex_step"])
-def test_sensitivity_missing_reference_fails(tmp_path, capsys, column):
+def border_ladder(dc):
+    """A ladder factor that puts the larger pulse at 381.5 clock periods, where code 13 may go to 14."""
+    return (381.5 * 10 * NS - DELAY) / (LADDER * (CNOM + abs(dc) / 2 + CPAR + C_OWN) * TRIP)
+
+
+@pytest.mark.parametrize("dc", [250e-15, -250e-15])
+def test_sensitivity_stepped_conversion_at_another_code_fails(tmp_path, dc, capsys):
+    # Both moves after the last measured conversion follow the rule, so only the code check stops the run.
+    held, _ = ramp_pair(dc, ladder=border_ladder(dc), codes=[13, 13, 13])
+    pulses.sensitivity(held.write(tmp_path / "held.txt"), VDD, dc, conversions=3)
+
+    moved, _ = ramp_pair(dc, ladder=border_ladder(dc), codes=[13, 13, 14])
+    path = moved.write(tmp_path / "moved.txt")
+    message = (r"moved\.txt: conversion 3 after the sensor step runs at code 14/14, the measured conversions "
+               r"at 13")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.sensitivity(path, VDD, dc, conversions=3)
+    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", f"--dc={dc * 1e15:g}f",
+               "--conversions", "3"], message, capsys)
+
+
+def test_sensitivity_code_after_the_stepped_conversion_not_read(tmp_path):
+    # 40 follows from no pulse of the run, yet nothing reads it.
+    moved, _ = ramp_pair(250e-15, after=40)
+    clean, _ = ramp_pair(250e-15)
+    found = pulses.sensitivity(moved.write(tmp_path / "moved.txt"), VDD, 250e-15, conversions=3).figures
+    expected = pulses.sensitivity(clean.write(tmp_path / "clean.txt"), VDD, 250e-15, conversions=3).figures
+    assert found == expected
+
+
+@pytest.mark.parametrize("column", ["sense_a", "sense_b"])
+@pytest.mark.parametrize("volts, passes", [(5e-3, False), (1.5e-3, False), (0.5e-3, True)])
+def test_sensitivity_step_off_ground_fails(tmp_path, column, volts, passes):
+    wave, _ = ramp_pair(250e-15, held=(column, volts))
+    path = wave.write(tmp_path / "held.txt")
+    if passes:
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+        return
+    message = (rf"held\.txt: signal 'step' moves from 22\.4500 us to 22\.5500 us while signal '{column}' is at "
+               rf"{volts * 1e3:g} mV at .* more than 1 mV from ground \(node not in reset\)")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+
+
+@pytest.mark.parametrize("step_at, message", [
+    (ex_rise(2) + 1 * US, r"signal 'step' moves from 16\.0000 us to 16\.1000 us, inside on-phase 2"),
+    (ex_rise(3) - 50 * NS, r"signal 'step' moves from 24\.9500 us to 25\.0500 us, inside on-phase 3"),
+    (ex_rise(2) - 2 * US, r"signal 'step' moves from 13\.0000 us to 13\.1000 us, before the last measured "
+                          r"conversion 2 ends at 20\.0000 us"),
+    (ex_rise(3) + T_ON + 1 * US, r"signal 'step' moves from 31\.0000 us to 31\.1000 us, after the stepped "
+                                 r"conversion 3 starts at 25\.0000 us"),
+])
+def test_sensitivity_step_out_of_place_fails(tmp_path, step_at, message):
+    wave, _ = ramp_pair(250e-15, step_at=step_at)
+    path = wave.write(tmp_path / "placed.txt")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+
+
+@pytest.mark.parametrize("step_to, message", [
+    (0.0, r"signal 'step' runs from 0 to 0, not from 0 to 1 \(the sensor step did not happen\)"),
+    (0.5, r"signal 'step' runs from 0 to 0\.5, not from 0 to 1"),
+])
+def test_sensitivity_missing_step_fails(tmp_path, step_to, message, capsys):
+    wave, _ = ramp_pair(250e-15, step_to=step_to)
+    path = wave.write(tmp_path / "flat.txt")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+    cli_fails(["sensitivity", str(path), "--vdd", "1.2", "--max-step", "20n", "--dc", "250f", "--conversions", "3"],
+              message, capsys)
+
+
+@pytest.mark.parametrize("step", [0.0, -CSTEP])
+def test_sensitivity_sensor_not_stepped_up_fails(tmp_path, step):
+    # The step node moves, but the ramps of the last conversion are no slower.
+    wave, _ = ramp_pair(250e-15, step=step)
+    path = wave.write(tmp_path / "unstepped.txt")
+    message = (r"unstepped\.txt: signal 'sense_a' reaches 0\.\d+ V [\d.]+ ns sooner in conversion 3 than in "
+               r"conversion 2, though its sensor stepped up")
+    with pytest.raises(pulses.PulseError, match=message):
+        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
+
+
+@pytest.mark.parametrize("column", ["step", "sense_b", "pwm_diff"])
+def test_sensitivity_missing_column_fails(tmp_path, capsys, column):
     wave, _ = ramp_pair(250e-15)
     path = wave.write(tmp_path / "missing.txt", drop=(column,))
     message = rf"missing\.txt: signal '{column}' missing"
@@ -1162,57 +1283,22 @@ def test_sensitivity_missing_reference_fails(tmp_path, capsys, column):
               message, capsys)
 
 
-@pytest.mark.parametrize("branch", ["a", "b"])
-def test_sensitivity_swapped_references_fail(tmp_path, branch):
-    wave, _ = ramp_pair(250e-15)
-    path = rewrite(wave.write(tmp_path / "swapped.txt"), swap_columns(f"sense_{branch}_ref", f"sense_{branch}_step"))
-    with pytest.raises(pulses.PulseError, match=rf"swapped\.txt: signal 'sense_{branch}_step' reaches .* before "
-                                                rf"'sense_{branch}_ref' in conversion 2, .*\(columns swapped\?\)"):
-        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
-
-
-def test_sensitivity_reference_off_exc_fails(tmp_path):
-    wave, _ = ramp_pair(250e-15)
-    wave.logic("ex_ref", [(ex_rise(1), 1), (ex_fall(1), 0), (ex_rise(3), 1), (ex_fall(3), 0)])
-    path = wave.write(tmp_path / "off.txt")
-    with pytest.raises(pulses.PulseError, match=r"off\.txt: signal 'ex_ref' has 2 complete on-phases and 'ex' has 3"):
-        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
-
-    wave.logic("ex_ref", [edge for number in (1, 2, 3) for edge in ((ex_rise(number) + 50 * NS, 1),
-                                                                    (ex_fall(number) + 50 * NS, 0))])
-    path = wave.write(tmp_path / "late.txt")
-    with pytest.raises(pulses.PulseError, match=r"late\.txt: signal 'ex_ref' rises 50\.0 ns from 'ex' in on-phase 1"):
-        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
-
-
-def test_sensitivity_clipped_reference_fails(tmp_path):
-    wave, _ = ramp_pair(250e-15)
-    rise = ex_rise(3) + REFERENCES["ref"][1]
-    wave.logic("pwm_a_ref", [(ex_rise(1), 1), (ex_rise(1) + 4 * US, 0), (ex_rise(2), 1), (ex_rise(2) + 4 * US, 0),
-                             (rise, 1), (ex_fall(3) + 6 * NS, 0)])
-    path = wave.write(tmp_path / "clipped.txt")
-    message = r"clipped\.txt: signal 'pwm_a_ref' is clipped in measured conversion 3"
-    with pytest.raises(pulses.PulseError, match=message):
-        pulses.sensitivity(path, VDD, 250e-15, conversions=3)
-
-
-def test_sensitivity_garbled_reference_fails(tmp_path):
+@pytest.mark.parametrize("column, field", [("step", "0.3.1"), ("sense_a", "nan")])
+def test_sensitivity_garbled_input_fails(tmp_path, column, field):
     wave, _ = ramp_pair(250e-15)
     path = wave.write(tmp_path / "garbled.txt")
     lines = path.read_text().splitlines()
-    column = lines[0].split().index("sense_b_ref")
+    index = lines[0].split().index(column)
     fields = lines[40].split()
-    fields[column] = "0.3.1"
+    fields[index] = field
     lines[40] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(pulses.PulseError, match=r"garbled\.txt: line 41, signal 'sense_b_ref': field '0\.3\.1'"):
+    with pytest.raises(pulses.PulseError, match=rf"garbled\.txt: line 41, signal '{column}': field '{field}'"):
         pulses.sensitivity(path, VDD, 250e-15, conversions=3)
 
 
 def test_sensitivity_code_off_the_rule_fails(tmp_path):
-    wave, _ = ramp_pair(250e-15)
-    wave.logic("ca1", [(ex_fall(2) + 1 * US, 1)])
-    wave.logic("cb1", [(ex_fall(2) + 1 * US, 1)])
+    wave, _ = ramp_pair(250e-15, codes=[13, 13, 15])
     path = wave.write(tmp_path / "moved.txt")
     with pytest.raises(pulses.PulseError, match=r"moved\.txt: conversion 2: code_a goes from 13 to 15, .*gives 13 "):
         pulses.sensitivity(path, VDD, 250e-15, conversions=3)

@@ -40,21 +40,25 @@ Iload ex_load 0 10u
 
 * core, every port held
 * Branch A has every switch open: its comparator gives the trip point and its ports the open
-* capacitances. Branch B has every switch closed: its taps alternate 10 mV about mid-rail, so
-* each switch carries its own current, and its ports give the closed capacitances.
-Vex ex 0 dc {vdd/2-5m} ac 0
-Vsa sa 0 dc 0 ac 0
-Vta1 ta1 0 dc {vdd/2-5m} ac 0
-Vta2 ta2 0 dc {vdd/2-5m} ac 0
-Vta3 ta3 0 dc {vdd/2-5m} ac 0
-Vta4 ta4 0 dc {vdd/2-5m} ac 0
-Vta5 ta5 0 dc {vdd/2-5m} ac 0
-Vsb sb 0 dc {vdd/2-5m} ac 0
-Vtb1 tb1 0 dc {vdd/2+5m} ac 0
-Vtb2 tb2 0 dc {vdd/2-5m} ac 0
-Vtb3 tb3 0 dc {vdd/2+5m} ac 0
-Vtb4 tb4 0 dc {vdd/2-5m} ac 0
-Vtb5 tb5 0 dc {vdd/2+5m} ac 0
+* capacitances. Branch B has every switch closed: its taps alternate 10 mV about the level of
+* vlevel_b, so each switch carries its own current, and its ports give the closed capacitances.
+* In the transient every port follows one slow ramp from just below 0 to just above the supply.
+* Its operating point takes the dc values, so the ramp holds -50 mV for a while before it starts.
+Vlevel_a level_a 0 dc {vdd/2-5m} pwl(0 -50m @RAMP_START_S@ -50m @RAMP_END_S@ {vdd+50m})
+Vlevel_b level_b 0 dc {vdd/2} pwl(0 -50m @RAMP_START_S@ -50m @RAMP_END_S@ {vdd+50m})
+Vex ex level_b dc -5m
+Vsa sa 0 dc 0 pwl(0 -50m @RAMP_START_S@ -50m @RAMP_END_S@ {vdd+50m})
+Vta1 ta1 level_a dc 0
+Vta2 ta2 level_a dc 0
+Vta3 ta3 level_a dc 0
+Vta4 ta4 level_a dc 0
+Vta5 ta5 level_a dc 0
+Vsb sb level_b dc -5m
+Vtb1 tb1 level_b dc 5m
+Vtb2 tb2 level_b dc -5m
+Vtb3 tb3 level_b dc 5m
+Vtb4 tb4 level_b dc -5m
+Vtb5 tb5 level_b dc 5m
 Xcore ex 0 en sa sb ta1 ta2 ta3 ta4 ta5 tb1 tb2 tb3 tb4 tb5
 + bit_high bit_high bit_high bit_high bit_high bit_high bit_low bit_low bit_low bit_low bit_low bit_low
 + pwm_a pwm_b pwm_diff vdd 0 slitau_core
@@ -119,91 +123,32 @@ meas dc trip find v(sa) when v(xcore.cmp_a)=half rise=1
 let trip_frac = trip/supply
 echo "figure trip_v = $&trip"
 echo "figure trip_frac = $&trip_frac"
-
-* node capacitances at half the trip level
-* The core: three runs of one point each, nodes three taps apart driven together, and the
-* branches offset by one node, so no two driven nodes sit side by side.
 let bias = trip/2
-alter vex dc = $&bias
-alter vsa dc = $&bias
-alter vta1 dc = $&bias
-alter vta2 dc = $&bias
-alter vta3 dc = $&bias
-alter vta4 dc = $&bias
-alter vta5 dc = $&bias
-alter vsb dc = $&bias
-alter vtb1 dc = $&bias
-alter vtb2 dc = $&bias
-alter vtb3 dc = $&bias
-alter vtb4 dc = $&bias
-alter vtb5 dc = $&bias
-alter vlc0 dc = $&bias
-alter vlc1 dc = $&bias
-alter vlc2 dc = $&bias
-alter vlc3 dc = $&bias
-alter vlc4 dc = $&bias
-alter vlc5 dc = $&bias
-alter vlc6 dc = $&bias
-alter vlb dc = $&bias
+set bias_level = "$&bias"
 
-alter vsa ac = 1
-alter vta3 ac = 1
-alter vtb1 ac = 1
-alter vtb4 ac = 1
-ac lin 1 1meg 1meg
-let open0 = -imag(i(vsa))/(2*pi*1meg)
-echo "figure open0_f = $&open0"
-let open3 = -imag(i(vta3))/(2*pi*1meg)
-echo "figure open3_f = $&open3"
-let closed1 = -imag(i(vtb1))/(2*pi*1meg)
-echo "figure closed1_f = $&closed1"
-let closed4 = -imag(i(vtb4))/(2*pi*1meg)
-echo "figure closed4_f = $&closed4"
-alter vsa ac = 0
-alter vta3 ac = 0
-alter vtb1 ac = 0
-alter vtb4 ac = 0
-
-alter vta1 ac = 1
-alter vta4 ac = 1
-alter vtb2 ac = 1
-alter vtb5 ac = 1
-ac lin 1 1meg 1meg
-let open1 = -imag(i(vta1))/(2*pi*1meg)
-echo "figure open1_f = $&open1"
-let open4 = -imag(i(vta4))/(2*pi*1meg)
-echo "figure open4_f = $&open4"
-let closed2 = -imag(i(vtb2))/(2*pi*1meg)
-echo "figure closed2_f = $&closed2"
-let closed5 = -imag(i(vtb5))/(2*pi*1meg)
-echo "figure closed5_f = $&closed5"
-alter vta1 ac = 0
-alter vta4 ac = 0
-alter vtb2 ac = 0
-alter vtb5 ac = 0
-
-alter vta2 ac = 1
-alter vta5 ac = 1
-alter vsb ac = 1
-alter vtb3 ac = 1
-ac lin 1 1meg 1meg
-let open2 = -imag(i(vta2))/(2*pi*1meg)
-echo "figure open2_f = $&open2"
-let open5 = -imag(i(vta5))/(2*pi*1meg)
-echo "figure open5_f = $&open5"
-let closed0 = -imag(i(vsb))/(2*pi*1meg)
-echo "figure closed0_f = $&closed0"
-let closed3 = -imag(i(vtb3))/(2*pi*1meg)
-echo "figure closed3_f = $&closed3"
+* closed-switch resistance against the level of branch B
+dc vlevel_b 0 @LEVEL_STOP_V@ @LEVEL_STEP_V@
+let sweep0 = i(vsb)
+let sweep1 = -i(vtb1) - sweep0
+let sweep2 = i(vtb2) - sweep1
+let sweep3 = -i(vtb3) - sweep2
+let sweep4 = i(vtb4) - sweep3
+let sweep5 = -i(vtb5) - sweep4
+let on_level = (10m/sweep0 + 10m/sweep1 + 10m/sweep2 + 10m/sweep3 + 10m/sweep4 + 10m/sweep5)/6
+@SWITCH_LEVELS@
 
 * The ladder: every node of both branches driven together, so no current runs along the
 * strings and each segment's distributed capacitance is fed half from either end, as its
 * Elmore share counts it. With the neighbours held instead, a string of many units shows only
 * a third of its capacitance at each end.
-alter vta2 ac = 0
-alter vta5 ac = 0
-alter vsb ac = 0
-alter vtb3 ac = 0
+alter vlc0 dc = $bias_level
+alter vlc1 dc = $bias_level
+alter vlc2 dc = $bias_level
+alter vlc3 dc = $bias_level
+alter vlc4 dc = $bias_level
+alter vlc5 dc = $bias_level
+alter vlc6 dc = $bias_level
+alter vlb dc = $bias_level
 alter vlc0 ac = 1
 alter vlc1 ac = 1
 alter vlc2 ac = 1
@@ -225,5 +170,31 @@ let ladder4 = -imag(i(vlc4))/(2*pi*1meg)
 echo "figure ladder4_f = $&ladder4"
 let ladder5 = -imag(i(vlc5))/(2*pi*1meg)
 echo "figure ladder5_f = $&ladder5"
+
+* Core capacitance against level, from the current into each port on the slow ramp.
+* Every port moves together, so a closed switch's channel charge is shared by its two taps as
+* on a ramp, and coupling between the taps drops out. Near the trip the comparators' kickback
+* sits on both sense ports alike; the model uses only their difference.
+alter vex dc = 0
+alter vsb dc = 0
+alter vtb1 dc = 0
+alter vtb2 dc = 0
+alter vtb3 dc = 0
+alter vtb4 dc = 0
+alter vtb5 dc = 0
+tran 10n @RAMP_STOP_S@ 0 10n
+let open0 = -i(vsa)/@RAMP_SLOPE@
+let open1 = -i(vta1)/@RAMP_SLOPE@
+let open2 = -i(vta2)/@RAMP_SLOPE@
+let open3 = -i(vta3)/@RAMP_SLOPE@
+let open4 = -i(vta4)/@RAMP_SLOPE@
+let open5 = -i(vta5)/@RAMP_SLOPE@
+let closed0 = -i(vsb)/@RAMP_SLOPE@
+let closed1 = -i(vtb1)/@RAMP_SLOPE@
+let closed2 = -i(vtb2)/@RAMP_SLOPE@
+let closed3 = -i(vtb3)/@RAMP_SLOPE@
+let closed4 = -i(vtb4)/@RAMP_SLOPE@
+let closed5 = -i(vtb5)/@RAMP_SLOPE@
+@CAP_LEVELS@
 .endc
 .end

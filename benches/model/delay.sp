@@ -24,6 +24,9 @@ Cpa sense_a 0 2p
 Csb sense_b 0 @SENSOR@
 Cpb sense_b 0 2p
 
+* the analog top's wire loads
+@WIRES@
+
 * one code for both branches, from resistive sources
 Vca0 ca0_src 0 {@CA0@*vdd}
 Vca1 ca1_src 0 {@CA1@*vdd}

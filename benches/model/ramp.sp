@@ -30,6 +30,9 @@ Csa sense_a 0 10p
 Cpa sense_a 0 2p
 Csb sense_b 0 @SENSOR_B@
 
+* the analog top's wire loads, outside the meters
+@WIRES@
+
 * codes from resistive sources
 Vca0 ca0_src 0 {@CA0@*vdd}
 Vca1 ca1_src 0 {@CA1@*vdd}
@@ -94,5 +97,11 @@ let ramp_b = cross_b - ex_rise
 echo "figure ramp_b_s = $&ramp_b"
 echo "figure start_b_v = $&start_b"
 echo "figure own_cap_f = $&own"
+echo "figure own_trip_v = @TRIP_V@"
+echo "figure own_trip_charge_c = $&charge_b"
+
+* the same charge up to each level of the model's tables below the trip
+@OWN_LEVELS@
+@WIRE_FIGURES@
 .endc
 .end

@@ -31,18 +31,21 @@ A host reads a conversion at each valid. The node capacitance of a branch is abo
 
 ## Own node capacitance
 
-In differential mode ΔT/T̄ equals ΔC/C_node, where C_node is the sensor, the 2 pF of parasitic and the IP's own capacitance C_own on the sense node. C_own is the core's own sense node plus the Elmore share of the ladder and switch capacitance, so it depends on the code. The table gives the model's C_own at each code (the other branch at 10 pF), from the model bench's block simulations at each corner, so that a host can turn ΔT/T̄ into ΔC.
+In differential mode ΔT/T̄ equals ΔC/C_node, where C_node is the sensor, the 2 pF of parasitic and the IP's own capacitance C_own on the sense node. C_own is the core's own sense node, the analog top's wire on it and the Elmore share of the ladder, switch and tap capacitance, so it depends on the code. The table gives the model's C_own at each code, from the model bench at each corner (model, on the extracted blocks). The model takes the closed switches' resistance and capacitance at the levels that the ramp passes and reads C_own as the sensitivity bench does, from the ramp to 0.9 of the trip with 10 pF on both branches stepping together, so that a host can turn ΔT/T̄ into ΔC.
 
 @OWN_CAPACITANCE@
 
-The model's table understates C_own. At the lock code of a 10 pF pair the sensitivity bench
-of the CI run of commit bf60440 measures it directly (c_own_ff, the mean of both branches): 760 fF at typ (code 13), 700 fF at
-slow (code 11) and 548 fF at fast (code 16), against the model's 624 fF at typ and 504 fF at fast
-for the same codes. The model's blocks leave out the analog top's estimated wires and take the
-switch capacitance at mid-rail. A host that needs ΔC to better than about 1 % should calibrate
-C_own at its operating code, for example with a known ΔC.
+At the lock code of a 10 pF pair the sensitivity bench of the CI run of commit bf60440 measures C_own directly (c_own_ff, the mean of both branches): 760 fF at typ (code 13), 700 fF at slow (code 11) and 548 fF at fast (code 16), against the model's 759, 747 and 544 fF from the model bench on the working tree on top of commit 7ae92b3. At slow the model lies 7 % above the bench, while the same measurement made on the analog top alone with ideal sources gives 737 fF, so part of the difference lies outside the model. A host that needs ΔC to better than about 1 % should calibrate C_own at its operating code, for example with a known ΔC.
 
 The sensitivity row judges the whole chain against this. Its bench measures C_node of each branch in the same run, from two common-mode conversions at the lock code (10 and 10.5 pF on both branches, read where each sense node crosses 0.9 of the trip voltage), and compares the differential ΔT/T̄ of the ΔC pair with ΔC/C_node. Any asymmetry between the branches ahead of the comparators, in the ladders, the wiring or the sense nodes, shows in the row.
+
+## Sensor leakage
+
+A leaky sensor, modelled as a resistor across it, bends the ramp towards V_ex·R_leak/(R + R_leak), so the pulse grows faster than the code and the range logic's linear update overshoots. The table gives the largest leakage resistance at which the lock takes more than three conversions at some clock phase, from the model bench at each corner (model, on the extracted blocks). A sensor whose leakage resistance lies above the figure can still take a fourth conversion in a narrow window where its lock code sits at the edge of the dead band. The model's pulse widths lie within 0.4 % of a transistor lock run at fast with 2 pF and 117 MΩ.
+
+@LEAKAGE@
+
+The 2 pF sensor is the first to slow down at every corner. Its figure is the least certain, because its lock code sits close to the edge of the dead band at typ and fast, and there a pulse change of a few tenths of a percent adds a conversion.
 
 ## Single mode against supply and temperature
 
@@ -83,7 +86,7 @@ The analog top that places the three leaves is not drawn yet, so the analog macr
 
 ## Curves
 
-The plots below are generated files, drawn by slitau/datasheet.py (`make datasheet`) from the run named under Results. The own-capacitance table at slow and fast and the coefficients come from @EXTRA_SOURCE@. The layout pictures are drawn by KLayout from the GDS of `make layout` and of the flow.
+The plots below are generated files, drawn by slitau/datasheet.py (`make datasheet`) from the run named under Results. The own-capacitance and leakage tables at slow and fast and the coefficients come from @EXTRA_SOURCE@. The layout pictures are drawn by KLayout from the GDS of `make layout` and of the flow.
 
 ![T_pw against sensor capacitance at code 4](plots/tpw_against_c.png)
 
