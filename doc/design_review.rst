@@ -497,3 +497,32 @@ the specification and the landed design, and worked the cases from the landed fi
      - Low
      - Each configuration's wall time is printed by ``make check`` and quoted from one run.
      - The README's CI line.
+
+The asymmetric run of case 45 was made once, outside CI, on a scratch copy of the sensitivity
+deck with 10 fF more on sense_a (``signoff sim`` at typ, the deck of commit f602c3b, three
+leaves extracted). The row moved by the amount that 10 fF against ΔC predicts, as the old
+two-top deck's −4.63 % at −250 fF had shown:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ΔC
+     - −500 fF
+     - −250 fF
+     - +250 fF
+     - +500 fF
+   * - gain_error_pct, 10 fF more on sense_a
+     - −2.750
+     - −4.625
+     - +3.237
+     - +1.181
+   * - gain_error_pct, deck as it is
+     - −0.767
+     - −0.654
+     - −0.724
+     - −0.801
+   * - difference
+     - −1.98
+     - −3.97
+     - +3.96
+     - +1.98

@@ -186,15 +186,30 @@ the 61 that the architecture allows. The crossings of the supply and temperature
 every block budget, are in doc/crossings.md, and the corner and mismatch figures in
 doc/corners.md.
 
-One whole-circuit lock run on the three extractions (slow, 50 pF, single mode, 103 µs) took 98 s
-of CPU on one thread (ngspice 45, `/usr/bin/time` around `signoff sim`, while the machine also ran
-other simulations), against the architecture's 60 s; 44.2 s with the schematic ladders and buffer
-and the smaller core. One sensitivity run with its two reference front ends takes about 330 s.
-Both stand on the pending list. The model bench costs about 100 s of ngspice CPU at one corner.
-In the CI run of commit bf60440 the rows of signoff/slitau.toml took 1574 s and its faults 178 s
-on 8 cores, and the core's twelve sensitivity runs about 12 minutes (712 s in the later run of
-that configuration). From these parts we estimate CI as a whole at about 70 minutes, over the 30
-that we aim at (pending list).
+### Run time
+
+One run of each class at slow, each alone on one core of an otherwise idle machine (ngspice 45,
+one thread, `/usr/bin/time` around ngspice in a copy of its `signoff sim` run folder, and around
+`signoff sim` for the model bench), on the decks of commit f602c3b with the three leaves
+extracted (build/prof/cpu):
+
+| Run at slow | CPU, s | Points accepted / rejected | Budget | Status |
+|---|---|---|---|---|
+| lock, 50 pF, single mode, 103 µs | 68.4 | 8087 / 797 | ≤ 60 s | missed, three attempts |
+| offset, one mismatch sample (seed 1), 5 conversions | 53.1 | 5252 / 943 | ≤ 40 s | missed |
+| sensitivity, ΔC = +250 fF with its C_node step, 6 conversions | 88.6 | 8349 / 2082 | ≤ 1.5 lock runs (102.6 s) | met, 1.30 |
+| linearity, fifteen transients at code 4 | 153.5 | | | |
+| model bench | 103.8 | | | |
+
+About 70 % of a whole-circuit run is the PSP model's evaluation of about 400 transistors, so
+the cost follows the transistor count times the Newton iterations. The redrawn core's extraction
+(300 transistors, one per drawn finger, against 210 in its schematic) raised it from 44 s, not
+the ladder array. The offset deck went from 7 conversions at reltol 1e-4 (100.0 s) to 5
+conversions at reltol 5e-4, which moved no sample by more than 0.001 % of T_pw. The levers that
+would bring the lock run under 60 s each moved a figure or gained nothing
+(doc/notes/lock-run-cost.md), so both budgets stay on the pending list.
+
+@CI_TIME@
 
 Design failures met on the way, with their causes and fixes, are in doc/notes/. The reviews of
 the plan and of the landings are in doc/design_review.rst.
@@ -250,8 +265,8 @@ The project needs these tools on the path:
 |---|---|---|
 | lock | benches/lock.sp | per-conversion T_pw, fill and codes; settle_conversions; off_phase_pulse_ns |
 | linearity | benches/linearity.sp | deviation_pct at code 4, points from 10 % to 90 % of T_on |
-| offset | benches/offset.sp | offset_pct from the pwm_a and pwm_b falling edges, 7 conversions |
-| sensitivity | benches/sensitivity.sp | gain_error_pct, diff_skew_ns, c_own_ff with c_node_a_ff and c_node_b_ff from two reference front ends, c_own_fit_ff, 7 conversions |
+| offset | benches/offset.sp | offset_pct from the pwm_a and pwm_b falling edges, 5 conversions at reltol 5e-4 |
+| sensitivity | benches/sensitivity.sp | gain_error_pct, diff_skew_ns, c_own_ff with c_node_a_ff and c_node_b_ff from a 0.5 pF step of both sensors, c_own_fit_ff, 6 conversions |
 | power | benches/power.sp | analog_uw over conversions 6 to 8 of 8 |
 | powerdown | benches/powerdown.sp | idd_na from a transient with en low |
 | core_comp | benches/core_comp.sp | trip point and fixed delay of both comparators inside the core |
@@ -281,11 +296,16 @@ on-phase more than 20 ns from 5 µs, logic levels that don't fit the given VDD, 
 count other than the bench's (doc/notes/extractor-damaged-files.md).
 
 The sensitivity row compares the differential ΔT/T̄ of the ΔC pair with ΔC/C_node, where C_node
-of each branch is measured in the same run from two more analog tops that convert at exactly the
-main run's codes, one with 10 pF and one with 10.5 pF on both branches: C_node = 0.5 pF·t₁₀ /
-(t₁₀.₅ − t₁₀), with both sense nodes timed to 0.9 of the trip voltage, before the comparator
-moves. The row therefore sees anything ahead of the comparators that makes the branches differ,
-as well as the comparators, XORs and delay (doc/notes/sensitivity-node-capacitance.md). The old
+of each branch is measured in the same run on the same analog top. After lock and the two
+measured conversions, both sensors step up by 0.5 pF in the off-phase while reset holds the
+sense nodes at ground, and a sixth conversion runs at the lock code. With t₁ and t₂ the times at
+which a sense node crosses 0.9 of its trip voltage in the last measured and the stepped
+conversion, C_node = 0.5 pF·t₁/(t₂ − t₁) at that branch's sensor, and ±ΔC/2 is taken off for
+10 pF. The extractor fails a run whose stepped conversion runs at another code, or whose step
+moves while a sense node is more than 1 mV from ground. The row therefore sees anything ahead of
+the comparators that makes the branches differ, as well as the comparators, XORs and delay: a
+scratch copy of the deck with 10 fF more on sense_a printed −3.97 % more at −250 fF and +1.98 %
+more at +500 fF at typ (doc/notes/sensitivity-node-capacitance.md). The old
 in-run fit is printed beside it as c_own_fit_ff, and the datasheet tabulates the model's C_own
 per code and corner for a host that turns ΔT/T̄ into ΔC.
 
@@ -309,8 +329,14 @@ codes. The noise figure is an estimate: a .noise run of the comparator's first
 stage and the ladder at the trip bias gives the input noise voltage, which the ramp slope turns
 into jitter and the model into femtofarads. The .noise deck selects the sparse solver after
 signoff's header, because ngspice refuses .noise under KLU. The model's c_own_ff is the core's
-sense node alone (about 130 fF); its c_own_codeN_ff adds the ladder's share at code N, which is
-what the sensitivity bench's c_own_ff measures at the lock code.
+sense node alone (about 130 fF); its c_own_codeN_ff adds the top's wire and the ladder's share at
+code N, read as the sensitivity bench reads it, and c_own_lock_ff is that figure at the 10 pF
+lock code. The closed switches' resistance and capacitance are taken at the levels that the ramp
+passes (a DC sweep of the closed switches and a slow ramp of every core port in the blocks deck),
+and the ramp time is integrated over those levels. A resistor across the sensor bends the ramp
+towards V_ex·R_leak/(R + R_leak), and the bench prints leak_3conv_2p_mohm (and 10p, 50p), the
+largest leakage resistance at which that sensor needs more than three conversions to lock
+(doc/notes/model-delay-and-ladder-share.md).
 
 ### Logic bench and reset test
 

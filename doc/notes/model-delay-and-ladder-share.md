@@ -132,7 +132,7 @@ the transistors. At that phase the model's only slow window between 60 and 120 M
 to 117 MΩ (codes 1, 33, 48, 47, 46), because the pulse at code 48 sits one count from the dead
 band's edge, and the 2 pF figures of the table come from such windows at other phases.
 
-With 5 MΩ, where a transistor lock run at fast needed four conversions (codes 1, 33, 43, 40, 41, as the
-design review reports under Review of the run-time plan), the model gives the same codes at that
+With 5 MΩ, where a transistor lock run at fast needed four conversions (codes 1, 33, 43, 40, 41, in the design
+review's Review of the drawn-leaves landing), the model gives the same codes at that
 phase. The datasheet's figures come from the model, since its T_pw is within 2 % of the
 transistors there.
