@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -148,24 +149,31 @@ def corner_vdd(header):
     return float(found.group(1))
 
 
-def characterise(out, netlist):
+def characterise_one(out, netlist, corner):
     from slitau import model
 
-    table = {}
+    work = out / "model" / corner
+    work.mkdir(parents=True, exist_ok=True)
+    header = work / "header.spice"
+    try:
+        text = model.corner_header(corner)
+    except (model.ModelError, OSError) as error:
+        raise BenchError(f"no {corner} header: {error}") from None
+    header.write_text(text)
+    try:
+        params = model.characterise(str(header), str(netlist), str(work), corner_vdd(text))
+    except (model.ModelError, OSError) as error:
+        raise BenchError(f"model characterisation at {corner} failed: {error}") from None
+    return dataclasses.asdict(params)
+
+
+def characterise(out, netlist):
+    # The three corners run side by side, each in a folder of its own; their ngspice runs are
+    # subprocesses, so threads are enough.
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        jobs = {corner: pool.submit(characterise_one, out, netlist, corner) for corner in CORNERS}
+        table = {corner: job.result() for corner, job in jobs.items()}
     for corner in CORNERS:
-        work = out / "model" / corner
-        work.mkdir(parents=True, exist_ok=True)
-        header = work / "header.spice"
-        try:
-            text = model.corner_header(corner)
-        except (model.ModelError, OSError) as error:
-            raise BenchError(f"no {corner} header: {error}") from None
-        header.write_text(text)
-        try:
-            params = model.characterise(str(header), str(netlist), str(work), corner_vdd(text))
-        except (model.ModelError, OSError) as error:
-            raise BenchError(f"model characterisation at {corner} failed: {error}") from None
-        table[corner] = dataclasses.asdict(params)
         print(f"model {corner}: " + ", ".join(f"{key} {show(value)}" for key, value in table[corner].items()))
     path = out / "parameters.json"
     path.write_text(json.dumps(table, indent=1) + "\n")
