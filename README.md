@@ -70,20 +70,11 @@ corners, so a host compares the code with its sensor's expected range.
 
 ## Results
 
-The rows of the first table come from the CI run of commit bf60440 (`bash .ci/run` in a fresh
-clone with an empty HOME and the shared folder beside it, on 8 cores). Its `signoff run
-signoff/slitau.toml` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −20 C, res and
-cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught the three planted faults of that
-configuration, and ended SIGNOFF PASS. The same CI run then failed in signoff/slitau_core.toml:
-five of its twelve sensitivity runs stopped with a timestep too small or ran out of time, and a
-stop at 25 ns repeated in a run of its own (doc/notes/sensitivity-deck-stops.md). The sensitivity deck now sets
-rshunt = 1e12, and the second table comes from `signoff run` of the three analog configurations
-on the working tree on top of commit 170dd02 with that deck, each ending SIGNOFF PASS (DRC and
-LVS of their drawn block, their row on its extraction, and the planted faults of the core and the
-ladder array). The twelve sensitivity points of signoff/slitau.toml were run again with it by
-`signoff sim` (build/sens_all): worst −0.74, −0.87 and −0.61 % at typ, slow and fast, within
-0.01 % of the CI run's figures in the table. The whole of CI has not been run on the final
-commit before it was submitted; CI runs it on submission.
+Every figure below comes from the CI run of commit 3efc31d (`bash .ci/run` in a fresh clone with
+an empty HOME and the shared folder beside it, on 8 cores, with nothing else running), unless
+its row names another run. Its `signoff run` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught every
+planted fault, and ended SIGNOFF PASS on all four configurations.
 
 Every whole-circuit figure simulates the three drawn leaves as their Magic extractions
 (capacitance only): the excitation buffer, the ladder array and the core. Only the wiring of the
@@ -93,36 +84,44 @@ at the cells.spice of any run folder, for example
 build/signoff/slitau/spec/lock/typ_csense_10p_diff_0/cells.spice, which names slitau_exbuf,
 slitau_ladders and slitau_core as "extracted by Magic".
 
-| Row | Limit | typ | slow | fast | Source | Status |
+The column "before" gives the worst figure of each row in the CI run of commit bf60440, before
+the benches were made cheaper. The lock, linearity, power and power-down decks did not change, and
+their figures are the same. Offset now runs 5 conversions at reltol 5e-4 and moved by at most
+0.01 % at 3σ. Sensitivity now takes C_node from a sensor step on the main top instead of two
+reference tops, which reads C_own 4 fF lower at typ (756 against 760 fF) and moves the worst
+figure by up to 0.06 %; the new figure is the better one, since the reference tops differed from
+the main top. The model's figure moved with its repair (doc/notes/model-delay-and-ladder-share.md).
+
+| Row | Limit | typ | slow | fast | Before (typ / slow / fast) | Source | Status |
+|---|---|---|---|---|---|---|---|
+| function_typ: settle_conversions, 2/10/50 pF, single and differential | ≤ 5 | 3 | | | 3 | extracted | met |
+| settle: settle_conversions, same cases | ≤ 5 | 3 | 2 | 2 | 3 / 2 / 2 | extracted | met |
+| settle_3 (stretch) | ≤ 3 | 3 | 2 | 2 | 3 / 2 / 2 | extracted | met |
+| linearity: deviation from the best-fit line, % of T_on | ≤ 1 | 0.031 | 0.044 | 0.024 | 0.031 / 0.044 / 0.024 | extracted | met |
+| offset: 10 pF pair, 3σ of 30 mismatch samples, % | ±3 | −1.48 / +1.54 | −1.49 / +1.55 | | −1.48 / +1.53, −1.49 / +1.55 | extracted | met |
+| sensitivity (models configuration): worst of four ΔC, % | ±3 | −0.80 | −0.89 | −0.64 | −0.74 / −0.87 / −0.61 | extracted | met |
+| power: analog supply, 50 pF on both branches, µW | ≤ 40 | 12.7 | | | 12.7 | extracted | met |
+| powerdown: analog supply current with en low, nA | ≤ 200 | 3.9 | 0.43 | 107.1 | 3.9 / 0.43 / 107.1 | extracted | met |
+| off_phase_pulse (project row): longest pwm pulse outside the on-phases, ns | ≤ 10 | 1.91 | 3.05 | 1.51 | 1.91 / 3.05 / 1.51 | extracted | met |
+| model_agreement: model T_pw at 10 pF against one transistor conversion, % | ±2 | −0.04 | | | −1.26 | model and extracted | met |
+| noise (stretch): input-referred at 10 pF, fF, estimate | ≤ 5 | 1.77 | | | 1.76 | model | met |
+| rtl_bench: failures of the logic bench, 25 cases | 0 | 0 | | | 0 | RTL in Icarus, model | met |
+| rtl_reset: outputs unknown after reset | 0 | 0 | | | 0 | RTL in Icarus | met |
+| flow_routed: router violations | 0 | 0 | | | 0 | routed logic | met |
+| flow setup slack at slow / fast, ns | ≥ 0 | | 4.37 | 4.74 | 4.37 / 4.74 | routed logic | met |
+| flow hold slack at slow / fast, ns | ≥ 0 | | 0.278 | 0.118 | 0.278 / 0.118 | routed logic | met |
+
+| Analog configuration, row | Limit | typ | slow | fast | Before | Status |
 |---|---|---|---|---|---|---|
-| function_typ: settle_conversions, 2/10/50 pF, single and differential | ≤ 5 | 3 | | | extracted | met |
-| settle: settle_conversions, same cases | ≤ 5 | 3 | 2 | 2 | extracted | met |
-| settle_3 (stretch) | ≤ 3 | 3 | 2 | 2 | extracted | met |
-| linearity: deviation from the best-fit line, % of T_on | ≤ 1 | 0.031 | 0.044 | 0.024 | extracted | met |
-| offset: 10 pF pair, 3σ of 30 mismatch samples, % | ±3 | −1.48 / +1.53 | −1.49 / +1.55 | | extracted | met |
-| sensitivity (models configuration): worst of four ΔC, % | ±3 | −0.74 | −0.87 | −0.61 | extracted | met |
-| power: analog supply, 50 pF on both branches, µW | ≤ 40 | 12.7 | | | extracted | met |
-| powerdown: analog supply current with en low, nA | ≤ 200 | 3.9 | 0.43 | 107.1 | extracted | met |
-| off_phase_pulse (project row): longest pwm pulse outside the on-phases, ns | ≤ 10 | 1.91 | 3.05 | 1.51 | extracted | met |
-| model_agreement: model T_pw at 10 pF against one transistor conversion, % | ±2 | −1.26 | | | model and extracted | met |
-| noise (stretch): input-referred at 10 pF, fF, estimate | ≤ 5 | 1.76 | | | model | met |
-| rtl_bench: failures of the logic bench, 25 cases | 0 | 0 | | | RTL in Icarus, model | met |
-| rtl_reset: outputs unknown after reset | 0 | 0 | | | RTL in Icarus | met |
-| flow_routed: router violations | 0 | 0 | | | routed logic | met |
-| flow setup slack at slow / fast, ns | ≥ 0 | | 4.37 | 4.74 | routed logic | met |
-| flow hold slack at slow / fast, ns | ≥ 0 | | 0.278 | 0.118 | routed logic | met |
+| slitau_core: sensitivity on the extracted core, worst of four ΔC, % | ±3 | −0.73 | −0.80 | −0.60 | −0.67 / −0.79 / −0.56 | met |
+| slitau_ladders: linearity on the extracted array, % of T_on | ≤ 1 | 0.021 | 0.033 | 0.018 | 0.022 / 0.033 / 0.018 | met |
+| slitau_exbuf: powerdown on the extracted buffer, nA | ≤ 200 | 4.4 | 0.50 | 111.5 | 4.4 / 0.50 / 111.5 | met |
+| core_area, ladders_area, exbuf_area (stretch), µm² | | 5685 / 8997 / 273 | | | | printed |
 
-| Analog configuration, row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| slitau_core: sensitivity on the extracted core, worst of four ΔC, % | ±3 | −0.67 | −0.79 | −0.56 | met |
-| slitau_ladders: linearity on the extracted array, % of T_on | ≤ 1 | 0.022 | 0.033 | 0.018 | met |
-| slitau_exbuf: powerdown on the extracted buffer, nA | ≤ 200 | 4.4 | 0.50 | 111.5 | met |
-| core_area, ladders_area, exbuf_area (stretch), µm² | | 5685 / 8997 / 273 | | | printed |
-
-The sensitivity row now measures C_node of each branch in the same run (the Benches section
-below), so it judges the whole chain from the ladders to the XORs. Its c_own_ff at the lock code
-is 760, 700 and 548 fF at typ, slow and fast, the two branches within 0.1 fF of each other, and
-the old in-run fit (c_own_fit_ff) reads 18 to 26 fF more.
+The sensitivity row measures C_node of each branch in the same run and on the same analog top
+(the Benches section below), so it judges the whole chain from the ladders to the XORs. Its
+c_own_ff at the lock code is 756, 699 and 548 fF at typ, slow and fast, the two branches within
+1 fF of each other, and the in-run fit (c_own_fit_ff) reads 16 to 27 fF more.
 
 The core is 90.1 µm × 63.1 µm (it grew by 28.3 µm with the split-PMOS ladder switches), the
 ladder array 160.4 µm × 56.1 µm and the buffer 26.0 µm × 10.5 µm. Branch B of the core is the
@@ -149,15 +148,18 @@ conversions; differential mode gave the same):
 | 10 pF | 2, code 13, 81.2 % | 2, code 11, 79.1 % | 2, code 16, 78.9 % |
 | 50 pF | 1, code 3, 80.2 % | 1, code 2, 63.9 % | 2, code 4, 85.7 % |
 
-The model bench in the same run fits the comparator's delay on four ramps (t_fixed −11.4 ns,
-t_slope 23.8 ns, p 0.17 at typ), and the 10 pF lock ramp, outside the fit, lies within 0.48 ns of
-it. The model is −1.26 % off the transistors at 10 pF, −0.95 % for 2 pF at code 38 and +0.08 % for
-50 pF at code 3, but −6.1 % for 2 pF at code 1, beyond the 2 % that we aim at (pending list,
-doc/notes/model-delay-and-ladder-share.md). The datasheet tabulates the IP's own node
-capacitance per code and corner from the same bench (c_own_codeN_ff, 624 fF at code 13 at typ).
-The sensitivity bench measures 760 fF there, because the model's blocks leave out the analog
-top's estimated wires and take the switch capacitance at mid-rail, so the table understates
-C_own by about 1 % of C_node. The datasheet says so.
+The model bench in the same run fits the comparator's delay on four ramps (t_fixed −4.7 ns,
+t_slope 16.9 ns, p 0.22 at typ), and the 10 pF lock ramp, outside the fit, lies 1.03 ns from it.
+It takes the closed switches over the levels that the ramp passes and the top's wires, and is
+−0.04 % off the transistors at 10 pF, −0.30 % for 2 pF at code 1, +0.39 % for 2 pF at code 38 and
+−0.06 % for 50 pF at code 3 (before its repair −1.26, −6.1, −0.95 and +0.08 %). Its C_own at the
+10 pF lock code is 759 fF at typ, against the sensitivity bench's 756 fF. At slow and fast the
+model bench (`signoff sim signoff/slitau.toml model --corner typ,slow,fast` on commit f602c3b,
+build/datasheet/extra) gives 747 and 544 fF against 699 and 548 fF, so slow stays 6.9 % high after
+three recorded attempts (pending list, doc/notes/model-delay-and-ladder-share.md). The same
+bench finds the leakage at which a sensor first needs more than three conversions to lock: 2 pF
+is the most sensitive, at 79.6, 3.12 and 354 MΩ at typ, slow and fast (model, within 0.4 % of a
+transistor lock run at fast with 117 MΩ).
 
 Block figures on the redrawn core and the drawn blocks (no row judges them; the budgets are the
 architecture's block table). The core_comp rows come from `signoff sim signoff/slitau.toml
@@ -188,7 +190,8 @@ doc/corners.md.
 
 ### Run time
 
-One run of each class at slow, each alone on one core of an otherwise idle machine (ngspice 45,
+One run of each class at slow, one after another on one core of an otherwise idle machine, apart
+from a 16 s pytest run during the lock run (ngspice 45,
 one thread, `/usr/bin/time` around ngspice in a copy of its `signoff sim` run folder, and around
 `signoff sim` for the model bench), on the decks of commit f602c3b with the three leaves
 extracted (build/prof/cpu):
@@ -196,7 +199,7 @@ extracted (build/prof/cpu):
 | Run at slow | CPU, s | Points accepted / rejected | Budget | Status |
 |---|---|---|---|---|
 | lock, 50 pF, single mode, 103 µs | 68.4 | 8087 / 797 | ≤ 60 s | missed, three attempts |
-| offset, one mismatch sample (seed 1), 5 conversions | 53.1 | 5252 / 943 | ≤ 40 s | missed |
+| offset, one mismatch sample (seed 1), 5 conversions | 53.1 | 5252 / 943 | ≤ 40 s | missed, four attempts |
 | sensitivity, ΔC = +250 fF with its C_node step, 6 conversions | 88.6 | 8349 / 2082 | ≤ 1.5 lock runs (102.6 s) | met, 1.30 |
 | linearity, fifteen transients at code 4 | 153.5 | | | |
 | model bench | 103.8 | | | |
@@ -205,11 +208,28 @@ About 70 % of a whole-circuit run is the PSP model's evaluation of about 400 tra
 the cost follows the transistor count times the Newton iterations. The redrawn core's extraction
 (300 transistors, one per drawn finger, against 210 in its schematic) raised it from 44 s, not
 the ladder array. The offset deck went from 7 conversions at reltol 1e-4 (100.0 s) to 5
-conversions at reltol 5e-4, which moved no sample by more than 0.001 % of T_pw. The levers that
+conversions at reltol 5e-4, which moved none of five samples at slow by more than 0.001 % of T_pw
+in the study, and none of the CI run's 60 samples by more than 0.011 % against the old deck. The levers that
 would bring the lock run under 60 s each moved a figure or gained nothing
 (doc/notes/lock-run-cost.md), so both budgets stay on the pending list.
 
-@CI_TIME@
+CI as a whole took 1189 s (19.8 minutes) in the run of commit 3efc31d, on 8 cores with nothing
+else running, against the 20 minutes that the three drawn leaves may take: about 45 s for the
+build, the layout and the 439 pytest cases, then the four configurations side by side, each with
+its own wall time as `make check` prints it:
+
+| Configuration | Wall time, s | Of which |
+|---|---|---|
+| signoff/slitau.toml | 1145 | rows 1052, planted faults 92 |
+| signoff/slitau_core.toml (lower priority) | 1002 | DRC, LVS and PEX, sensitivity rows 996, planted fault 6 |
+| signoff/slitau_ladders.toml (lower priority) | 987 | DRC, LVS and PEX, linearity rows 980, planted fault 6 |
+| signoff/slitau_exbuf.toml (lower priority) | 102 | DRC, LVS and PEX, powerdown rows 83 |
+
+The run before it (commit 4fad125, the same benches with the four configurations at one priority
+and the logic bench's three corners one after another) took 1435 s, and the last CI run of the
+two-top sensitivity deck and the 7-conversion offset deck took 2533 s. signoff runs the rows in
+the order of the limits file, so the flow, the logic bench and the model start last; the flow's
+226 s are the tail of the run.
 
 Design failures met on the way, with their causes and fixes, are in doc/notes/. The reviews of
 the plan and of the landings are in doc/design_review.rst.
@@ -218,9 +238,10 @@ the plan and of the landings are in doc/design_review.rst.
 
 A release needs `signoff run --release` to end SIGNOFF PASS on every configuration in signoff/.
 What stands in the way is the pending list: the analog macro slitau_afe, whose drawn top and
-configuration are not built yet, and three budgets of the architecture that no row judges (the
+configuration are not built yet, three budgets of the architecture that no row judges (the
 comparator's fixed delay at slow, its first-stage peak current at ff, 1.32 V and −20 C, and the
-CPU time of the sensitivity deck). `signoff run --release` has not been run.
+CPU time of one lock run and one offset sample), and the model's C_own at slow, 6.9 % above the
+sensitivity bench against the 2 % aimed at. `signoff run --release` has not been run.
 
 ## Using it
 

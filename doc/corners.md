@@ -9,8 +9,9 @@ Both keep going after a failed run and fail at the end, so every run's result is
 
 The sign-off run itself holds the same runs: its lock row runs 2, 10 and 50 pF at typ, slow and
 fast in both modes, and its offset row the same 30 seeds at typ and slow. The figures below are
-taken from those runs in the CI run of commit bf60440 (`bash .ci/run` in a fresh clone with an
-empty HOME), whose `signoff run signoff/slitau.toml` ended SIGNOFF PASS. `make corners` and
+taken from those runs in the CI run of commit 3efc31d (`bash .ci/run` in a fresh clone with an
+empty HOME), whose `signoff run signoff/slitau.toml` ended SIGNOFF PASS. Its lock figures equal
+those of the CI run of commit bf60440, since the lock deck did not change. `make corners` and
 `make mc` were not run again as targets for this design; they run the same decks at the same
 corners and seeds. Every figure simulates the three drawn leaves as their Magic extractions
 (capacitance only): the excitation buffer, the ladder array and the core with the split-PMOS
@@ -34,10 +35,15 @@ fill, because code 3 would clip. The longest pwm pulse outside the on-phases is 
 
 ## Mismatch
 
+The offset deck now runs 5 conversions at reltol 5e-4, where it ran 7 at reltol 1e-4
+(doc/notes/lock-run-cost.md). The figures below come from the CI run of commit 3efc31d. Against
+the old deck's figures in the CI run of commit bf60440, no sample moved by more than
+0.011 % at typ and 0.011 % at slow.
+
 | Corner | Samples with a figure | offset_pct range, % | 3σ about the mean, printed by signoff, % |
 |---|---|---|---|
-| typ | 30 of 30 | −1.097 to 1.098 | −1.48 to +1.53 |
-| slow | 30 of 30 | −0.905 to 0.897 | −1.49 to +1.55 |
+| typ | 30 of 30 | −1.098 to 1.109 | −1.48 to +1.54 |
+| slow | 30 of 30 | −0.906 to 0.896 | −1.49 to +1.55 |
 
 Both are well inside ±3 %. The spread (1σ) grew from about 0.42 % in the runs of commit b01a7f5,
 with schematic ladders and buffer, to about 0.50 %. The drawn array, the redrawn ladder switches
@@ -47,9 +53,9 @@ The per-sample figures, in percent:
 
 | Seeds | typ | slow |
 |---|---|---|
-| 1 to 5 | −0.178, −0.561, 0.638, 0.411, −0.014 | 0.422, −0.877, 0.550, 0.317, 0.112 |
-| 6 to 10 | 0.175, −0.578, −0.026, 0.235, −0.107 | 0.239, −0.455, −0.106, −0.242, 0.205 |
-| 11 to 15 | −0.201, −0.262, 0.318, 0.469, −0.647 | −0.179, −0.537, 0.218, 0.012, −0.417 |
-| 16 to 20 | 0.254, 0.331, −0.969, 0.262, 0.104 | 0.847, 0.588, −0.905, 0.469, 0.354 |
-| 21 to 25 | −0.171, 0.310, 0.089, −0.584, 1.098 | −0.308, 0.330, −0.144, −0.431, 0.876 |
-| 26 to 30 | −0.012, 0.753, 0.097, −1.097, 0.693 | −0.382, 0.350, −0.023, −0.835, 0.897 |
+| 1 to 5 | −0.178, −0.567, 0.638, 0.412, −0.015 | 0.422, −0.876, 0.549, 0.317, 0.113 |
+| 6 to 10 | 0.176, −0.580, −0.027, 0.237, −0.108 | 0.240, −0.464, −0.109, −0.244, 0.209 |
+| 11 to 15 | −0.202, −0.263, 0.319, 0.470, −0.648 | −0.190, −0.538, 0.219, 0.012, −0.417 |
+| 16 to 20 | 0.256, 0.331, −0.968, 0.263, 0.104 | 0.849, 0.589, −0.906, 0.469, 0.356 |
+| 21 to 25 | −0.171, 0.311, 0.090, −0.586, 1.109 | −0.314, 0.331, −0.144, −0.433, 0.877 |
+| 26 to 30 | −0.013, 0.753, 0.101, −1.098, 0.695 | −0.383, 0.351, −0.024, −0.836, 0.896 |

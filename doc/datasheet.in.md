@@ -35,7 +35,7 @@ In differential mode ΔT/T̄ equals ΔC/C_node, where C_node is the sensor, the 
 
 @OWN_CAPACITANCE@
 
-At the lock code of a 10 pF pair the sensitivity bench measures C_own directly (c_own_ff, the mean of both branches): 756 fF at typ (code 13), 699 fF at slow (code 11) and 548 fF at fast (code 16), from `signoff sim signoff/slitau.toml sensitivity` at each corner with the bench of commit f602c3b on the three extractions. The model gives 759, 747 and 544 fF for the same codes (model bench on the working tree on top of commit 7ae92b3, the model of commit f602c3b). At slow the model lies 7 % above the bench, while the same measurement made on the analog top alone with ideal sources gives 737 fF, so part of the difference lies outside the model. A host that needs ΔC to better than about 1 % should calibrate C_own at its operating code, for example with a known ΔC.
+At the lock code of a 10 pF pair the sensitivity bench measures C_own directly (c_own_ff, the mean of both branches): 756 fF at typ (code 13), 699 fF at slow (code 11) and 548 fF at fast (code 16), from `signoff sim signoff/slitau.toml sensitivity` at each corner with the bench of commit f602c3b on the three extractions. The model gives 759, 747 and 544 fF for the same codes (model bench of commit f602c3b at each corner). At slow the model lies 7 % above the bench, while the same measurement made on the analog top alone with ideal sources gives 737 fF, so part of the difference lies outside the model. A host that needs ΔC to better than about 1 % should calibrate C_own at its operating code, for example with a known ΔC.
 
 The sensitivity row judges the whole chain against this. Its bench locks a 10 pF ± ΔC/2 pair, measures two conversions, then steps both sensors up by 0.5 pF while reset holds the sense nodes at ground and runs one more conversion at the same code. C_node of each branch follows from the two ramps of that branch, timed to 0.9 of the trip voltage, and the row compares the differential ΔT/T̄ of the ΔC pair with ΔC/C_node. Any asymmetry between the branches ahead of the comparators, in the ladders, the wiring or the sense nodes, shows in the row: 10 fF more on sense_a moved the figure by −4.0 % at −250 fF and +2.0 % at +500 fF in a scratch run at typ.
 

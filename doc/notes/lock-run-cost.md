@@ -105,3 +105,17 @@ timestep too small on en at 5.96 µs. The deck stays as it is.
 The sensitivity deck keeps reltol 1e-4. At reltol 5e-4 the four points at slow moved by up to
 0.017 % and c_own_ff by 4.5 fF (698.6 to 702.4 fF), which is more than the reruns of that deck
 have ever moved.
+
+## CI
+
+With the cheaper offset and sensitivity decks, CI took 1435 s with the four configurations run
+side by side at one priority (commit 4fad125). Two things were left idle. The logic bench
+characterised the model at typ, slow and fast one after another (198 s under load), and it
+runs twice, once as a row and once under its planted fault; it now runs the three corners side
+by side (95 s alone). The drawn blocks' configurations competed with the front end's for the
+first seven minutes, although the front end's is the longest; they now run at nice 10. CI then
+took 1189 s (commit 3efc31d).
+
+Putting the flow, the logic bench and the model first in signoff/slitau.toml changed nothing:
+signoff starts the rows in the order of the limits file, so those three still start last and
+the flow's 226 s are the tail of the run. The order was put back.
