@@ -25,10 +25,12 @@ esac
 mkdir -p "$work"
 
 # Flow
+# Four threads, because signoff starts the flow last and few other runs share the cores then.
+# Two and four threads gave the same routed block and figures.
 cd "$work"
 rm -rf logs objects reports results figures_*.txt
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" \
-    NUM_CORES=2 finish > flow.log 2>&1; then
+    NUM_CORES=4 finish > flow.log 2>&1; then
   tail -40 flow.log >&2
   echo "run.sh: flow failed, see $work/flow.log" >&2
   exit 1

@@ -119,3 +119,7 @@ took 1189 s (commit 3efc31d).
 Putting the flow, the logic bench and the model first in signoff/slitau.toml changed nothing:
 signoff starts the rows in the order of the limits file, so those three still start last and
 the flow's 226 s are the tail of the run. The order was put back.
+
+In that run the flow took 226 s at the tail with two threads, and the CI run of the final
+commit took 1218 s, over the 20 minutes. The flow now runs on four threads: alone it took 143 s
+instead of 182 s, with the same violations, slacks, area and cell count.
