@@ -74,7 +74,8 @@ Every figure below comes from the CI run of commit 3efc31d (`bash .ci/run` in a 
 an empty HOME and the shared folder beside it, on 8 cores, with nothing else running), unless
 its row names another run. Its `signoff run` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught every
-planted fault, and ended SIGNOFF PASS on all four configurations.
+planted fault, and ended SIGNOFF PASS on all four configurations. The CI runs of commits 6c1930c
+and 0b2b94d gave every figure the same.
 
 Every whole-circuit figure simulates the three drawn leaves as their Magic extractions
 (capacitance only): the excitation buffer, the ladder array and the core. Only the wiring of the
@@ -214,22 +215,27 @@ would bring the lock run under 60 s each moved a figure or gained nothing
 (doc/notes/lock-run-cost.md), so both budgets stay on the pending list.
 
 CI as a whole took 1189 s (19.8 minutes) in the run of commit 3efc31d, on 8 cores with nothing
-else running, against the 20 minutes that the three drawn leaves may take: about 45 s for the
-build, the layout and the 439 pytest cases, then the four configurations side by side, each with
-its own wall time as `make check` prints it:
+else running, against the 20 minutes that the three drawn leaves may take. The same work took
+1218 s in the run of commit 6c1930c and 1352 s (22.5 minutes) in the run of the final commit
+0b2b94d, whose flow runs on four threads; every figure of the three runs was the same, but each
+simulation took 10 to 40 % longer in the last run, so the machine's own speed moves CI by about
+two minutes and the 20 minutes are met only on a good run (pending list). Each run spends about
+45 s on the build, the layout and the 439 pytest cases, then runs the four configurations side
+by side, each with its own wall time as `make check` prints it:
 
-| Configuration | Wall time, s | Of which |
-|---|---|---|
-| signoff/slitau.toml | 1145 | rows 1052, planted faults 92 |
-| signoff/slitau_core.toml (lower priority) | 1002 | DRC, LVS and PEX, sensitivity rows 996, planted fault 6 |
-| signoff/slitau_ladders.toml (lower priority) | 987 | DRC, LVS and PEX, linearity rows 980, planted fault 6 |
-| signoff/slitau_exbuf.toml (lower priority) | 102 | DRC, LVS and PEX, powerdown rows 83 |
+| Configuration | 3efc31d, s | 6c1930c, s | 0b2b94d, s | Of which (3efc31d) |
+|---|---|---|---|---|
+| signoff/slitau.toml | 1145 | 1182 | 1315 | rows 1052, planted faults 92 |
+| signoff/slitau_core.toml (lower priority) | 1002 | 1011 | 1186 | DRC, LVS and PEX, sensitivity rows 996, planted fault 6 |
+| signoff/slitau_ladders.toml (lower priority) | 987 | 996 | 1159 | DRC, LVS and PEX, linearity rows 980, planted fault 6 |
+| signoff/slitau_exbuf.toml (lower priority) | 102 | 97 | 94 | DRC, LVS and PEX, powerdown rows 83 |
+| CI as a whole | 1189 | 1218 | 1352 | |
 
-The run before it (commit 4fad125, the same benches with the four configurations at one priority
-and the logic bench's three corners one after another) took 1435 s, and the last CI run of the
-two-top sensitivity deck and the 7-conversion offset deck took 2533 s. signoff runs the rows in
-the order of the limits file, so the flow, the logic bench and the model start last; the flow's
-226 s are the tail of the run.
+The run before them (commit 4fad125, the same benches with the four configurations at one
+priority and the logic bench's three corners one after another) took 1435 s, and the last CI run
+of the two-top sensitivity deck and the 7-conversion offset deck took 2533 s. signoff runs the
+rows in the order of the limits file, so the flow, the logic bench and the model start last, and
+the flow is the tail of the run.
 
 Design failures met on the way, with their causes and fixes, are in doc/notes/. The reviews of
 the plan and of the landings are in doc/design_review.rst.
@@ -240,7 +246,7 @@ A release needs `signoff run --release` to end SIGNOFF PASS on every configurati
 What stands in the way is the pending list: the analog macro slitau_afe, whose drawn top and
 configuration are not built yet, three budgets of the architecture that no row judges (the
 comparator's fixed delay at slow, its first-stage peak current at ff, 1.32 V and −20 C, and the
-CPU time of one lock run and one offset sample), and the model's C_own at slow, 6.9 % above the
+CPU time of one lock run and one offset sample, and CI's 20 minutes), and the model's C_own at slow, 6.9 % above the
 sensitivity bench against the 2 % aimed at. `signoff run --release` has not been run.
 
 ## Using it

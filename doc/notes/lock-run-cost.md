@@ -120,6 +120,11 @@ Putting the flow, the logic bench and the model first in signoff/slitau.toml cha
 signoff starts the rows in the order of the limits file, so those three still start last and
 the flow's 226 s are the tail of the run. The order was put back.
 
-In that run the flow took 226 s at the tail with two threads, and the CI run of the final
-commit took 1218 s, over the 20 minutes. The flow now runs on four threads: alone it took 143 s
-instead of 182 s, with the same violations, slacks, area and cell count.
+In that run the flow took 226 s at the tail with two threads, and the next CI run (commit
+6c1930c, only documents changed) took 1218 s, over the 20 minutes. The flow now runs on four
+threads: alone it took 143 s instead of 182 s, with the same violations, slacks, area and cell
+count. The CI run with it (commit 0b2b94d) still took 1352 s, because every simulation in it
+took 10 to 40 % longer than in the run of 3efc31d (an offset sample about 80 s instead of 57 s),
+with every figure the same. CI on this machine therefore moves by about two minutes from run to
+run, and the 20 minutes hold only on a good run. About 8,600 s of CPU are left, 3,200 of them in
+the offset rows and 2,100 in the sensitivity rows of two configurations.
