@@ -74,8 +74,8 @@ Every figure below comes from the CI run of commit 3efc31d (`bash .ci/run` in a 
 an empty HOME and the shared folder beside it, on 8 cores, with nothing else running), unless
 its row names another run. Its `signoff run` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught every
-planted fault, and ended SIGNOFF PASS on all four configurations. The CI runs of commits 6c1930c
-and 0b2b94d gave every figure the same.
+planted fault, and ended SIGNOFF PASS on all four configurations. The CI runs of commits 6c1930c,
+0b2b94d and 5df0bd4 gave every figure the same.
 
 Every whole-circuit figure simulates the three drawn leaves as their Magic extractions
 (capacitance only): the excitation buffer, the ladder array and the core. Only the wiring of the
@@ -216,20 +216,21 @@ would bring the lock run under 60 s each moved a figure or gained nothing
 
 CI as a whole took 1189 s (19.8 minutes) in the run of commit 3efc31d, on 8 cores with nothing
 else running, against the 20 minutes that the three drawn leaves may take. The same work took
-1218 s in the run of commit 6c1930c and 1352 s (22.5 minutes) in the run of the final commit
-0b2b94d, whose flow runs on four threads; every figure of the three runs was the same, but each
-simulation took 10 to 40 % longer in the last run, so the machine's own speed moves CI by about
+1218 s in the run of commit 6c1930c, 1352 s (22.5 minutes) in the run of commit 0b2b94d, whose
+flow runs on four threads, and 1287 s in the run of commit 5df0bd4, which changed only documents
+and the pending list; every figure of the four runs was the same, but each
+simulation took 10 to 40 % longer in the run of 0b2b94d, so the machine's own speed moves CI by about
 two minutes and the 20 minutes are met only on a good run (pending list). Each run spends about
 45 s on the build, the layout and the 439 pytest cases, then runs the four configurations side
 by side, each with its own wall time as `make check` prints it:
 
-| Configuration | 3efc31d, s | 6c1930c, s | 0b2b94d, s | Of which (3efc31d) |
-|---|---|---|---|---|
-| signoff/slitau.toml | 1145 | 1182 | 1315 | rows 1052, planted faults 92 |
-| signoff/slitau_core.toml (lower priority) | 1002 | 1011 | 1186 | DRC, LVS and PEX, sensitivity rows 996, planted fault 6 |
-| signoff/slitau_ladders.toml (lower priority) | 987 | 996 | 1159 | DRC, LVS and PEX, linearity rows 980, planted fault 6 |
-| signoff/slitau_exbuf.toml (lower priority) | 102 | 97 | 94 | DRC, LVS and PEX, powerdown rows 83 |
-| CI as a whole | 1189 | 1218 | 1352 | |
+| Configuration | 3efc31d, s | 6c1930c, s | 0b2b94d, s | 5df0bd4, s | Of which (3efc31d) |
+|---|---|---|---|---|---|
+| signoff/slitau.toml | 1145 | 1182 | 1315 | 1239 | rows 1052, planted faults 92 |
+| signoff/slitau_core.toml (lower priority) | 1002 | 1011 | 1186 | 1135 | DRC, LVS and PEX, sensitivity rows 996, planted fault 6 |
+| signoff/slitau_ladders.toml (lower priority) | 987 | 996 | 1159 | 1117 | DRC, LVS and PEX, linearity rows 980, planted fault 6 |
+| signoff/slitau_exbuf.toml (lower priority) | 102 | 97 | 94 | 113 | DRC, LVS and PEX, powerdown rows 83 |
+| CI as a whole | 1189 | 1218 | 1352 | 1287 | |
 
 The run before them (commit 4fad125, the same benches with the four configurations at one
 priority and the logic bench's three corners one after another) took 1435 s, and the last CI run

@@ -65,8 +65,8 @@ mismatch once per device, so a merged pair of fingers has less width mismatch th
 fingers, and the offset row would measure a different circuit. It was not tried.
 
 The CPU figures of single runs move by 10 to 20 % with what else the machine runs: the same
-extracted deck read 65.3 s alone on one core, 74.6 s with three others on the next cores and
-76.8 s beside a fourth run. Only runs made side by side are compared with each other above.
+extracted deck read 65.3 s and, an hour later, 68.4 s alone on one core, 74.6 s with three
+others on the next cores and 76.8 s beside a fourth run. Only runs made side by side are compared with each other above.
 
 ## The offset deck
 
@@ -125,6 +125,6 @@ In that run the flow took 226 s at the tail with two threads, and the next CI ru
 threads: alone it took 143 s instead of 182 s, with the same violations, slacks, area and cell
 count. The CI run with it (commit 0b2b94d) still took 1352 s, because every simulation in it
 took 10 to 40 % longer than in the run of 3efc31d (an offset sample about 80 s instead of 57 s),
-with every figure the same. CI on this machine therefore moves by about two minutes from run to
-run, and the 20 minutes hold only on a good run. About 8,600 s of CPU are left, 3,200 of them in
+with every figure the same. The run of the final commit (5df0bd4, documents only) took 1287 s. CI on this machine therefore
+moves by about two minutes from run to run, and the 20 minutes hold only on a good run. About 8,600 s of CPU are left, 3,200 of them in
 the offset rows and 2,100 in the sensitivity rows of two configurations.
