@@ -48,6 +48,8 @@ Xld pwm_diff_l pwm_diff vddl 0 sg13g2_buf_1
 .control
 set num_threads=1
 
+* Every reset reloads the corner's .temp card, so each run sets its temperature after it.
+
 * nominal
 alterparam vdd = 1.2
 reset
@@ -65,6 +67,7 @@ echo "nominal: vdd $vdd_nominal V, tpw $tpw_nominal s"
 * low supply
 alterparam vdd = 1.08
 reset
+option temp = 27
 tran 5n 7.2u
 let half = v(vdda)[0]/2
 meas tran rise_a when v(pwm_a)=half rise=1
@@ -78,6 +81,7 @@ echo "low_supply: vdd $vdd_low_supply V, tpw $tpw_low_supply s"
 * high supply
 alterparam vdd = 1.32
 reset
+option temp = 27
 tran 5n 7.2u
 let half = v(vdda)[0]/2
 meas tran rise_a when v(pwm_a)=half rise=1
