@@ -526,3 +526,22 @@ two-top deck's −4.63 % at −250 fF had shown:
      - −3.97
      - +3.96
      - +1.98
+
+Datasheet figures
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - The coefficients deck's supply runs began with reset, which reloads the corner's
+       temperature, so slow and fast gave their supply coefficients at −20 and 85 C.
+     - Medium
+     - 27 C is set after every reset.
+     - Coefficients bench at slow and fast.

@@ -112,6 +112,11 @@ the main top. The model's figure moved with its repair (doc/notes/model-delay-an
 | flow setup slack at slow / fast, ns | ≥ 0 | | 4.37 | 4.74 | 4.37 / 4.74 | routed logic | met |
 | flow hold slack at slow / fast, ns | ≥ 0 | | 0.278 | 0.118 | 0.278 / 0.118 | routed logic | met |
 
+The stretch row settle_3 is judged on the sensors that were run, equal pairs of 2, 10 and 50 pF
+at each corner. Some sensors between them take a fourth conversion, because their third code
+lands at the edge of the dead band. In single mode the other branch's sensor can push it there
+through the shared ex.
+
 | Analog configuration, row | Limit | typ | slow | fast | Before | Status |
 |---|---|---|---|---|---|---|
 | slitau_core: sensitivity on the extracted core, worst of four ΔC, % | ±3 | −0.73 | −0.80 | −0.60 | −0.67 / −0.79 / −0.56 | met |
@@ -167,7 +172,10 @@ architecture's block table). The core_comp rows come from `signoff sim signoff/s
 core_comp --corner typ,slow,fast` on the working tree of commit bf60440, the ladder, buffer and
 switch rows from the benches on the extractions and schematics named, and the coefficients from
 `signoff sim signoff/slitau.toml model coefficients --corner typ,slow,fast` on the three
-extractions (working tree on top of commit 170dd02, build/datasheet/extra).
+extractions (working tree on top of commit 170dd02, build/datasheet/extra), except the supply
+coefficients at slow and fast, which come from `signoff sim signoff/slitau.toml coefficients` at
+slow and at fast on commit e831cdd. Every coefficient is taken at 27 C for the supply and at 1.2 V
+for the temperature.
 
 | Figure | typ | slow | fast | Budget |
 |---|---|---|---|---|
@@ -179,7 +187,7 @@ extractions (working tree on top of commit 170dd02, build/datasheet/extra).
 | break-before-make rst to ex / ex to rst, extracted buffer, ns | 0.97 / 0.95 | 1.37 / 1.38 | 0.74 / 0.66 | ≥ 0.3 at fast |
 | open ladder-switch leakage, schematic, nA | 0.026 | 0.0043 | 0.854 | ≤ 1 at fast |
 | ladder-switch on-resistance at mid-rail, schematic, Ω | 628 | 1765 | 410 | ≤ 2000 at slow |
-| single mode, code 13, 10 pF: T_pw supply coefficient, %/V | +40.6 | +30.2 | +28.6 | stated in the datasheet |
+| single mode, code 13, 10 pF: T_pw supply coefficient, %/V | +40.6 | +44.2 | +36.3 | stated in the datasheet |
 | single mode, code 13, 10 pF: T_pw temperature coefficient, ppm/K | −872 | −914 | −814 | stated in the datasheet |
 
 A 2 pF sensor at ss, 1.08 V, 85 C with bcs passives, the case that the ladder's capacitance budget

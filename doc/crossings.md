@@ -127,9 +127,14 @@ build/crossings/table.md as written.
 
 ## Misses and stops
 
-Every lock run settled within three conversions, so the stretch row settle_3 holds at every
-crossing, and every run finished. A 2 pF sensor at slow_bcs_hot locks at code 60, within the 61
-that the ladder's capacitance budget protects.
+Every lock run finished and settled within three conversions. The stretch row settle_3 is
+judged on the sensors that were run, equal pairs of 2, 3.3, 10, 22 and 50 pF on both branches.
+Some sensors between them take a fourth conversion, because their third code lands at the edge
+of the dead band. In single mode the other branch's sensor can push it there through the shared
+ex.
+
+A 2 pF sensor at slow_bcs_hot locks at code 60, within the 61 that the ladder's capacitance
+budget protects.
 
 The comparator's fixed delay misses 15 ns at slow and slow_bcs_cold (17.5 ns), at
 fast_low_supply (15.2 ns) and most at slow_bcs_hot (20.2 ns) on the schematic, as before. The

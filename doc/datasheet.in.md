@@ -73,6 +73,8 @@ Every row of the specification, with the project's own row for the off-phase pul
 
 @ROWS@
 
+The stretch row settle_3 is judged on the sensors that were run, equal pairs of 2, 10 and 50 pF at each corner. Some sensors between them take a fourth conversion, because their third code lands at the edge of the dead band. In single mode the other branch's sensor can push it there through the shared ex.
+
 ## Area
 
 | Part | Area | Source |
