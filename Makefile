@@ -40,18 +40,15 @@ venv:
 		echo "$(PYTHON_PACKAGES)" > $(VENV)/packages; \
 	fi
 
-# The configurations run side by side, because each one's short tail leaves cores idle. The
-# drawn blocks' configurations run at a lower priority, so they fill the cores that the longest
-# one, signoff/slitau.toml, leaves idle instead of delaying it. Each log is printed whole once
-# all have ended, with the configuration's exit code and wall time.
-MAIN_CONFIG := signoff/slitau.toml
-
+# The configurations run side by side, because each one's short tail leaves cores idle. Each
+# log is printed whole once all have ended, with the configuration's exit code and wall time.
+# All run at one priority, because a run held back behind another configuration can reach
+# signoff's time-out of each ngspice run on a slow machine (doc/notes/check-priority-timeouts.md).
 check: cosim layout test
 	@rm -rf build/check && mkdir -p build/check
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		priority=$$([ "$$config" = "$(MAIN_CONFIG)" ] || echo "nice -n 10"); \
-		( begin=$$(date +%s); $$priority $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; code=$$?; \
+		( begin=$$(date +%s); $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; code=$$?; \
 		  echo "$$code $$(( $$(date +%s) - begin ))" > build/check/$$name.status ) & \
 	done; \
 	wait; \

@@ -264,7 +264,7 @@ sensitivity bench against the 2 % aimed at. `signoff run --release` has not been
 |---|---|
 | `make typ` | builds the range logic for d_cosim and the layout, then runs the whole front end at typ for 2, 10 and 50 pF, printing T_pw, fill and code for each conversion |
 | `make test` | sets up build/venv (NumPy, pytest, Matplotlib and cocotb 2.1.0 from PyPI) and runs the pytest cases |
-| `make check` | builds everything from source, runs `make test`, then `signoff run` on each configuration in signoff/, side by side (the drawn blocks' configurations at nice 10), and prints each log with its exit code and wall time |
+| `make check` | builds everything from source, runs `make test`, then `signoff run` on each configuration in signoff/, side by side at one priority, and prints each log with its exit code and wall time |
 | `make layout` | draws every drawn block, layout/CELL.tcl into build/layout/CELL/ (.mag and GDS): slitau_core, slitau_ladders, slitau_exbuf |
 | `make pex` | extracts the drawn blocks (`signoff extract` of each analog configuration) into build/extracted |
 | `make layout-png` | redraws doc/slitau_core_layout.png from the GDS |

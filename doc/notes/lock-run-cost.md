@@ -113,8 +113,10 @@ side by side at one priority (commit 4fad125). Two things were left idle. The lo
 characterised the model at typ, slow and fast one after another (198 s under load), and it
 runs twice, once as a row and once under its planted fault; it now runs the three corners side
 by side (95 s alone). The drawn blocks' configurations competed with the front end's for the
-first seven minutes, although the front end's is the longest; they now run at nice 10. CI then
-took 1189 s (commit 3efc31d).
+first seven minutes, although the front end's is the longest; from commit 3efc31d they ran at
+nice 10, and CI then took 1189 s. They run at one priority again, because held-back runs
+reached signoff's time-out of an ngspice run on a slower machine
+(doc/notes/check-priority-timeouts.md).
 
 Putting the flow, the logic bench and the model first in signoff/slitau.toml changed nothing:
 signoff starts the rows in the order of the limits file, so those three still start last and
