@@ -75,7 +75,7 @@ an empty HOME and the shared folder beside it, on 8 cores, with nothing else run
 its row names another run. Its `signoff run` ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, −20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), caught every
 planted fault, and ended SIGNOFF PASS on all four configurations. The CI runs of commits 6c1930c,
-0b2b94d and 5df0bd4 gave every figure the same.
+0b2b94d, 5df0bd4 and 2cfdd2b gave every figure the same.
 
 Every whole-circuit figure simulates the three drawn leaves as their Magic extractions
 (capacitance only): the excitation buffer, the ladder array and the core. Only the wiring of the
@@ -230,17 +230,28 @@ and the pending list; every figure of the four runs was the same, but each
 simulation took 10 to 40 % longer in the run of 0b2b94d, so the machine's own speed moves CI by about
 two minutes and the 20 minutes are met only on a good run (pending list). Each run spends about
 45 s on the build, the layout and the 439 pytest cases, then runs the four configurations side
-by side, each with its own wall time as `make check` prints it:
+by side, each with its own wall time as `make check` prints it. In the runs up to commit 468646b
+the drawn blocks' configurations ran at nice 10.
 
-| Configuration | 3efc31d, s | 6c1930c, s | 0b2b94d, s | 5df0bd4, s | Of which (3efc31d) |
-|---|---|---|---|---|---|
-| signoff/slitau.toml | 1145 | 1182 | 1315 | 1239 | rows 1052, planted faults 92 |
-| signoff/slitau_core.toml (lower priority) | 1002 | 1011 | 1186 | 1135 | DRC, LVS and PEX, sensitivity rows 996, planted fault 6 |
-| signoff/slitau_ladders.toml (lower priority) | 987 | 996 | 1159 | 1117 | DRC, LVS and PEX, linearity rows 980, planted fault 6 |
-| signoff/slitau_exbuf.toml (lower priority) | 102 | 97 | 94 | 113 | DRC, LVS and PEX, powerdown rows 83 |
-| CI as a whole | 1189 | 1218 | 1352 | 1287 | |
+| Configuration | 3efc31d, s | 6c1930c, s | 0b2b94d, s | 5df0bd4, s | 468646b, s | 2cfdd2b, s | Of which (3efc31d) |
+|---|---|---|---|---|---|---|---|
+| signoff/slitau.toml | 1145 | 1182 | 1315 | 1239 | 2263 | 2371 | rows 1052, planted faults 92 |
+| signoff/slitau_core.toml | 1002 | 1011 | 1186 | 1135 | 2030, FAIL | 766 | DRC, LVS and PEX, sensitivity rows 996, planted fault 6 |
+| signoff/slitau_ladders.toml | 987 | 996 | 1159 | 1117 | 1889, FAIL | 699 | DRC, LVS and PEX, linearity rows 980, planted fault 6 |
+| signoff/slitau_exbuf.toml | 102 | 97 | 94 | 113 | 206 | 47 | DRC, LVS and PEX, powerdown rows 83 |
+| CI as a whole | 1189 | 1218 | 1352 | 1287 | not printed | 2453 | |
 
-The run before them (commit 4fad125, the same benches with the four configurations at one
+In the runs of commits 468646b and 2cfdd2b signoff/slitau.toml took twice its earlier time with
+the same figures, and one slow lock run alone took 70.5 s of ngspice analysis time once and
+109.1 s a few minutes later, so the machine itself was slower than in the earlier runs.
+In the run of 468646b the drawn blocks' configurations got almost no CPU at nice 10, and one
+sensitivity run of slitau_core and the linearity runs of slitau_ladders reached signoff's
+30-minute time-out of an ngspice run, so those two configurations failed and `.ci/run` stopped
+before printing its time. Since commit 2cfdd2b every configuration runs at one priority
+(doc/notes/check-priority-timeouts.md), and its run ended SIGNOFF PASS on all four in 2453 s,
+over the 20 minutes (pending list).
+
+The run before 3efc31d (commit 4fad125, the same benches with the four configurations at one
 priority and the logic bench's three corners one after another) took 1435 s, and the last CI run
 of the two-top sensitivity deck and the 7-conversion offset deck took 2533 s. signoff runs the
 rows in the order of the limits file, so the flow, the logic bench and the model start last, and

@@ -19,3 +19,7 @@ cores busy, and signoff's time-out is wall time. Fix: every configuration runs a
 in commit 4fad125, so each ngspice run gets its share of the cores. That can cost CI time: commit
 4fad125 took 1435 s, and commit 3efc31d, with the drawn blocks at nice 10 and the logic bench's
 corners side by side, 1189 s. The CI time stays on the pending list.
+
+The CI run of commit 2cfdd2b, at one priority on the same slow machine, ended SIGNOFF PASS on all
+four configurations with every figure as before, in 2453 s. signoff/slitau_core.toml took 766 s
+and signoff/slitau_ladders.toml 699 s, and signoff/slitau.toml stayed the tail at 2371 s.
