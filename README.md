@@ -174,8 +174,7 @@ switch rows from the benches on the extractions and schematics named, and the co
 `signoff sim signoff/slitau.toml model coefficients --corner typ,slow,fast` on the three
 extractions (working tree on top of commit 170dd02, build/datasheet/extra), except the supply
 coefficients at slow and fast, which come from `signoff sim signoff/slitau.toml coefficients` at
-slow and at fast on commit e831cdd. Every coefficient is taken at 27 C for the supply and at 1.2 V
-for the temperature.
+slow and at fast on commit e831cdd.
 
 | Figure | typ | slow | fast | Budget |
 |---|---|---|---|---|
@@ -241,15 +240,11 @@ the drawn blocks' configurations ran at nice 10.
 | signoff/slitau_exbuf.toml | 102 | 97 | 94 | 113 | 206 | 47 | DRC, LVS and PEX, powerdown rows 83 |
 | CI as a whole | 1189 | 1218 | 1352 | 1287 | not printed | 2453 | |
 
-In the runs of commits 468646b and 2cfdd2b signoff/slitau.toml took twice its earlier time with
-the same figures, and one slow lock run alone took 70.5 s of ngspice analysis time once and
-109.1 s a few minutes later, so the machine itself was slower than in the earlier runs.
-In the run of 468646b the drawn blocks' configurations got almost no CPU at nice 10, and one
-sensitivity run of slitau_core and the linearity runs of slitau_ladders reached signoff's
-30-minute time-out of an ngspice run, so those two configurations failed and `.ci/run` stopped
-before printing its time. Since commit 2cfdd2b every configuration runs at one priority
-(doc/notes/check-priority-timeouts.md), and its run ended SIGNOFF PASS on all four in 2453 s,
-over the 20 minutes (pending list).
+The runs of commits 468646b and 2cfdd2b were made on a slower machine, on which
+signoff/slitau.toml took twice its earlier time with the same figures. At nice 10 the drawn
+blocks' runs reached signoff's time-out of an ngspice run in the run of 468646b, so every
+configuration now runs at one priority (doc/notes/check-priority-timeouts.md). The run of
+2cfdd2b ended SIGNOFF PASS on all four in 2453 s, over the 20 minutes (pending list).
 
 The run before 3efc31d (commit 4fad125, the same benches with the four configurations at one
 priority and the logic bench's three corners one after another) took 1435 s, and the last CI run
